@@ -1,2 +1,48 @@
 .subckt bias_gm en ib_lna ib_gain ib_fast vdd vss
+
+* enable
+xpen enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnen enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* power-down clamps
+xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnoffb vbase enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnoffx sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* delta-vbe core, eight to one
+xq8a vbase vbase emit8 vss npn13G2 Nx=1
+xq8b vbase vbase emit8 vss npn13G2 Nx=1
+xq8c vbase vbase emit8 vss npn13G2 Nx=1
+xq8d vbase vbase emit8 vss npn13G2 Nx=1
+xq8e vbase vbase emit8 vss npn13G2 Nx=1
+xq8f vbase vbase emit8 vss npn13G2 Nx=1
+xq8g vbase vbase emit8 vss npn13G2 Nx=1
+xq8h vbase vbase emit8 vss npn13G2 Nx=1
+xrcore emit8 vss vss rppd w=1u l=2.05u b=0
+xq1 sense vbase vss vss npn13G2 Nx=1
+
+* core pmos and gate line driver
+* the diode sits on the nmos drain, never on a vbe node
+xpref vbase gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
+xpsense sense gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
+xpdiode gate gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
+xndrive gate sense vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* mirror outputs
+xplna ib_lna gate vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32
+xpgain ib_gain gate vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16
+xpfast ib_fast gate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=80
+
+* start-up
+xpstart kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xnstop kick vbase vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xnkickoff kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnstart gate kick vss vss sg13_lv_nmos w=0.15u l=12u ng=1
+
+* gate line kick on the falling enb edge
+xckick enb gate cap_cmim w=20u l=20u
+
+* wire loads
+xwgate gate vss cparasitic c=20f
+xwbase vbase vss cparasitic c=10f
 .ends bias_gm

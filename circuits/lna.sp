@@ -1,2 +1,49 @@
+* resistive-feedback common-emitter lna
+
 .subckt lna b1 e1 o1 ibias pc1 pchg vdd vss
+
+* input coupling, 1 pF
+xcin b1 base cap_cmim w=26u l=26u
+
+* main device, 40 units of nx at 100 ua each
+xq1 o1 base e1 vss npn13G2 Nx=5
+xq2 o1 base e1 vss npn13G2 Nx=5
+xq3 o1 base e1 vss npn13G2 Nx=5
+xq4 o1 base e1 vss npn13G2 Nx=5
+xq5 o1 base e1 vss npn13G2 Nx=5
+xq6 o1 base e1 vss npn13G2 Nx=5
+xq7 o1 base e1 vss npn13G2 Nx=5
+xq8 o1 base e1 vss npn13G2 Nx=5
+
+* load, 68 ohm, at most 0.35 v drop at 85 c
+xrl vdd o1 vss rppd w=12u l=2.85u
+
+* feedback, 660 ohm and 0.3 pF
+xrf o1 feedback vss rppd w=2u l=4.8u
+xcf feedback base cap_cmim w=14u l=14u
+
+* bias mirror, ratio 10
+* the reference emitter resistor is ten times the series loss of the 80 pH emitter coil,
+* so it must follow any change of that coil
+xrb ibias base vss rppd w=1u l=2.05u
+xrbr ibias reference_base vss rppd w=1u l=22.8u
+xqr1 ibias reference_base reference_emitter vss npn13G2 Nx=1
+xqr2 ibias reference_base reference_emitter vss npn13G2 Nx=1
+xqr3 ibias reference_base reference_emitter vss npn13G2 Nx=1
+xqr4 ibias reference_base reference_emitter vss npn13G2 Nx=1
+xre reference_emitter vss vss rsil w=4u l=1.6u
+
+* precharge gate drive
+xmn1 pchg_n pchg vss vss sg13_lv_nmos w=2u l=0.13u
+xmp1 pchg_n pchg vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmn2 pchg_d pchg_n vss vss sg13_lv_nmos w=1u l=0.13u
+xmp2 pchg_d pchg_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* precharge switch, about 200 ohm, with half-size dummy
+xms base pchg_n pc1 vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmd base pchg_d base vdd sg13_lv_pmos w=10u l=0.13u ng=5
+
+* wire loads
+xwb base vss cparasitic c=10f
+xwf feedback vss cparasitic c=5f
 .ends lna

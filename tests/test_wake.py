@@ -16,9 +16,9 @@ def transient(amplitude, end=80e-9, request=REQUEST, falls_at=None, extra=None):
         rx_req = np.where(time > falls_at, 0.0, rx_req)
     columns = {
         "time": time,
-        "v(src)": np.sin(2 * np.pi * F * time),
-        "v(out)": amplitude(time) * np.sin(2 * np.pi * F * time + 0.7),
-        "v(rx_req)": rx_req,
+        "src": np.sin(2 * np.pi * F * time),
+        "out": amplitude(time) * np.sin(2 * np.pi * F * time + 0.7),
+        "rx_req": rx_req,
     }
     columns.update(extra(time) if extra else {})
     return columns
@@ -70,7 +70,7 @@ def test_dead_circuit_is_refused():
 
 def test_settle_of_a_bias_signal():
     tau = 2e-9
-    current = lambda t: {"v(i_lna)": np.where(t < REQUEST, 0.0, 1 - np.exp(-(t - REQUEST) / tau))}
+    current = lambda t: {"i_lna": np.where(t < REQUEST, 0.0, 1 - np.exp(-(t - REQUEST) / tau))}
     found = wake.figures(transient(step_at(20e-9), extra=current), F)
     assert found["t_ib_lna_ns"] == pytest.approx(tau * np.log(50) * 1e9, abs=0.1)
 
@@ -82,7 +82,7 @@ def test_base_residue_after_release_keeps_its_sign(sign):
     def extra(t):
         pchg = np.where((t > REQUEST) & (t < release), 1.2, 0.0)
         base = 0.9 + sign * 0.010 * np.where(t > release, np.exp(-(t - release) / 1e-9), 0) + 0.002 * np.sin(2 * np.pi * F * t)
-        return {"v(pchg)": pchg, "v(base1)": base}
+        return {"pchg": pchg, "base1": base}
 
     found = wake.figures(transient(step_at(20e-9), extra=extra), F)
     assert found["t_release_ns"] == pytest.approx(24.95, abs=0.02)
@@ -95,13 +95,13 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     columns = transient(step_at(20e-9))
-    del columns["v(src)"]
+    del columns["src"]
     assert wake.main([str(write(tmp_path / "wake.txt", columns))]) == 1
 
 
 def test_garbled_data_fails(tmp_path):
     columns = transient(step_at(20e-9))
-    columns["v(out)"][5000] = np.nan
+    columns["out"][5000] = np.nan
     assert wake.main([str(write(tmp_path / "wake.txt", columns))]) == 1
 
 

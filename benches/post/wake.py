@@ -78,8 +78,8 @@ def crossing(time, values, level, rising=True):
 
 
 def s21_trace(columns, frequency):
-    centres, source = envelope(columns["time"], columns["v(src)"], frequency)
-    _, output = envelope(columns["time"], columns["v(out)"], frequency)
+    centres, source = envelope(columns["time"], columns["src"], frequency)
+    _, output = envelope(columns["time"], columns["out"], frequency)
     if np.median(source) <= 0:
         raise Refused("no tone at the source")
     return centres, 20 * np.log10(np.maximum(2 * output, 1e-30) / np.median(source))
@@ -130,31 +130,31 @@ def settle_time(time, values, start, share, frequency):
 
 def figures(columns, frequency, supply_share=0.02):
     time = columns["time"]
-    request = crossing(time, columns["v(rx_req)"], 0.5 * float(np.max(columns["v(rx_req)"])))
+    request = crossing(time, columns["rx_req"], 0.5 * float(np.max(columns["rx_req"])))
     centres, s21 = s21_trace(columns, frequency)
     wake, final, before = wake_time(centres, s21, request)
     found = {"t_wake_ns": wake * 1e9, "s21_final_db": final, "s21_before_db": before}
-    if "v(pchg)" in columns:
-        pchg = columns["v(pchg)"]
+    if "pchg" in columns:
+        pchg = columns["pchg"]
         release = crossing(time, pchg, 0.5 * float(np.max(pchg)), rising=False)
         found["t_release_ns"] = (release - request) * 1e9
         end = time[-1]
-        for name in ("v(base1)", "v(base2)"):
+        for name in ("base1", "base2"):
             if name in columns:
                 late = np.mean([period_mean(time, columns[name], at, frequency) for at in np.linspace(end - FLAT_WINDOW, end - 0.1e-9, 20)])
-                found[f"dv_{name[2:-1]}_mv"] = (period_mean(time, columns[name], release + 1e-9, frequency) - late) * 1e3
-    if "v(i_lna)" in columns:
-        found["t_ib_lna_ns"] = settle_time(time, columns["v(i_lna)"], request, supply_share, frequency) * 1e9
+                found[f"dv_{name}_mv"] = (period_mean(time, columns[name], release + 1e-9, frequency) - late) * 1e3
+    if "i_lna" in columns:
+        found["t_ib_lna_ns"] = settle_time(time, columns["i_lna"], request, supply_share, frequency) * 1e9
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("data", help="wrdata file: time, v(src), v(out), v(rx_req) and optional v(pchg), v(base1), v(base2), v(i_lna)")
+    parser.add_argument("data", help="wrdata file: time, src, out, rx_req and optional pchg, base1, base2, i_lna")
     parser.add_argument("--frequency", type=float, default=10e9)
     args = parser.parse_args(argv)
     try:
-        found = figures(read(args.data, ["v(src)", "v(out)", "v(rx_req)"]), args.frequency)
+        found = figures(read(args.data, ["src", "out", "rx_req"]), args.frequency)
     except (OSError, Refused) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
