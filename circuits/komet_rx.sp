@@ -1,7 +1,7 @@
 * komet_rx: analog top of the receive front-end
 
 * coils outside the drawn core; the benches read the emitter coil's loss to find the lna current
-.param l_base=0.6n l_emitter=0.1n l_choke=1n
+.param l_base=0.4n l_emitter=80p l_choke=1n
 
 .subckt komet_rx ant tx out bias_en pchg rx_on tx_on vdd vss
 xsw ant tx rx rx_on tx_on vdd vss trx_switch

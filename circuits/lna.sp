@@ -5,7 +5,7 @@
 * input coupling, 1 pF
 xcin b1 base cap_cmim w=26u l=26u
 
-* main device, 40 units of nx at 100 ua each
+* main device, 40 units of nx at 100 uA each
 xq1 o1 base e1 vss npn13G2 Nx=5
 xq2 o1 base e1 vss npn13G2 Nx=5
 xq3 o1 base e1 vss npn13G2 Nx=5
@@ -15,7 +15,7 @@ xq6 o1 base e1 vss npn13G2 Nx=5
 xq7 o1 base e1 vss npn13G2 Nx=5
 xq8 o1 base e1 vss npn13G2 Nx=5
 
-* load, 68 ohm, at most 0.35 v drop at 85 c
+* load, 68 ohm, at most 0.35 V drop at 85 C
 xrl vdd o1 vss rppd w=12u l=2.85u
 
 * feedback, 660 ohm and 0.3 pF

@@ -19,7 +19,7 @@ xle e1 0 coil l={l_emitter}
 
 xlna b1 e1 o1 ibias pc1 pchg vdd 0 lna
 
-* gain stage input: coupling cap, 4 x nx=5 at 2 ma under an nmos cascode
+* gain stage input: coupling cap, 4 x nx=5 at 2 mA under an nmos cascode
 xcg o1 gain_base cap_cmim w=18u l=18u
 xqg1 gain_collector gain_base 0 0 npn13G2 Nx=5
 xqg2 gain_collector gain_base 0 0 npn13G2 Nx=5
@@ -40,7 +40,8 @@ let bias_error_pct = 100*(ic_lna/(4e-3*v(kelvin)/300.15) - 1)
 let load_drop_v = v(vdd) - v(o1)
 let vce_v = v(o1) - v(e1)
 let vbase_v = v(xlna.base)
-print ic_lna_ma bias_error_pct load_drop_v vce_v vbase_v
+let ibias_v = v(ibias)
+print ic_lna_ma bias_error_pct load_drop_v vce_v vbase_v ibias_v
 let hold = vbase_v + 0.01
 set base_final = $&vbase_v
 set kelvin_value = $&v(kelvin)
@@ -59,21 +60,23 @@ let nsource = onoise_rs^2
 let nf_lna_db = db(1 + (onoise_spectrum^2 - nsource)/(nsource*290/$kelvin_value))/2
 print nf_lna_db
 
-* precharge release, base held 10 mV high
+* precharge release with pc1 10 mV above the final base voltage
 tran 10p 50n
 let release = v(pchg)/v(vdd)
 let deviation = v(xlna.base) - $base_final
 meas tran t_release when release=0.5 fall=1
-meas tran offset_release find deviation at=$&t_release
-let target = 0.3679*offset_release
+let t_hold = t_release - 0.6n
 let t1 = t_release + 1n
 let t8 = t_release + 8n
-meas tran t_tau when deviation=$&target td=$&t_release
+meas tran offset_hold find deviation at=$&t_hold
+let target = 0.3679*offset_hold
+meas tran t_tau when deviation=$&target cross=last
 meas tran residue_1 find deviation at=$&t1
 meas tran residue_8 find deviation at=$&t8
 let tau_base_ns = 1e9*(t_tau - t_release)
-let offset_release_mv = 1e3*offset_release
+let tau_decay_ns = 7/ln(residue_1/residue_8)
+let offset_hold_mv = 1e3*offset_hold
 let residue_1ns_mv = 1e3*residue_1
 let residue_8ns_mv = 1e3*residue_8
-print tau_base_ns offset_release_mv residue_1ns_mv residue_8ns_mv
+print tau_base_ns tau_decay_ns offset_hold_mv residue_1ns_mv residue_8ns_mv
 .endc
