@@ -39,6 +39,10 @@ xnstop kick vbase vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xnkickoff kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnstart gate kick vss vss sg13_lv_nmos w=0.15u l=12u ng=1
 
+* loop compensation, 20 kohm and 0.5 pF, a zero near 16 MHz on the high-gain sense node
+xrzero sense sense_zero vss rppd w=0.5u l=38u
+xczero sense_zero vss cap_cmim w=18u l=18u
+
 * gate line kick on the falling enb edge
 xckick enb gate cap_cmim w=20u l=20u
 

@@ -27,6 +27,10 @@ let ifa = i(vmfast)
 let isup = -i(vsup)
 meas tran isleep avg isup from=10n to=19n
 meas tran ilna_final avg ilna from=100n to=120n
+meas tran ilna_min min ilna from=100n to=120n
+meas tran ilna_max max ilna from=100n to=120n
+let ripple_pct = 100*(ilna_max-ilna_min)/ilna_final
+print ripple_pct
 meas tran igain_final avg ig from=100n to=120n
 meas tran ifast_final avg ifa from=100n to=120n
 let lo = 0.98*ilna_final
