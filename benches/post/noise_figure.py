@@ -17,7 +17,7 @@ import sys
 from collections import defaultdict
 
 T0 = 290.0
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
 
 
 def read(text):
