@@ -24,7 +24,6 @@ xb_tx tx_on hi vdd 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 
-.option method=gear gminsteps=20 srcsteps=20 itl1=400
 .control
 ac lin 3 9e9 11e9
 meas ac gain_lna_in find vdb(xdut.b1) at=10e9

@@ -8,6 +8,12 @@ xnen enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xnoffb vbase enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnoffx sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The mirror outputs are pulled down too. Left to the mirrors' leakage, the reference
+* bases float near 0.45 V and ib_fast near vdd, and the zero-current operating point
+* of the transmit state does not converge.
+xnofflna ib_lna enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnoffgain ib_gain enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnofffast ib_fast enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * delta-vbe core, eight to one
 xq8a vbase vbase emit8 vss npn13G2 Nx=1
