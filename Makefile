@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff clean
+.PHONY: all test pytest signoff wake-from-transmit clean
 
 all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp
 
@@ -26,6 +26,10 @@ pytest:
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# transmit to receive at slow_cold, outside CI, recorded in doc/design_notes.rst
+wake-from-transmit: all
+	signoff sim signoff/komet_rx.toml wake_from_transmit --corner slow_cold --samples 0 --out build/wake_from_transmit
 
 clean:
 	rm -rf build

@@ -18,16 +18,21 @@ x1 en ib_lna ib_gain ib_fast vdd 0 bias_gm
 .save @n.x1.xpref.nsg13_lv_pmos[ids] @n.x1.xnstart.nsg13_lv_nmos[ids]
 .option method=gear
 .control
-tran 2n 34u
+tran 2n 32.2u
 let iref = abs(@n.x1.xpref.nsg13_lv_pmos[ids])
 let istart = abs(@n.x1.xnstart.nsg13_lv_nmos[ids])
 meas tran iref_ramp avg iref from=25u to=30u
 meas tran istart_ramp avg istart from=25u to=30u
-meas tran iref_step avg iref from=33.5u to=34u
-let iref_ua = iref_ramp*1e6
+meas tran iref_off find iref at=31.9u
+
+* the enable step is judged inside the wake budget, 20 ns after en rises
+meas tran iref_step find iref at=32.021u
+let iref_ramp_ua = iref_ramp*1e6
 let iref_step_ua = iref_step*1e6
+let iref_off_ua = iref_off*1e6
+let iref_ua = min(iref_ramp_ua, iref_step_ua)
 let i_start_ua = istart_ramp*1e6
 let start_share_pct = 100*istart_ramp/iref_ramp
-print iref_ua iref_step_ua i_start_ua start_share_pct
+print iref_ua iref_ramp_ua iref_step_ua iref_off_ua i_start_ua start_share_pct
 .endc
 .end

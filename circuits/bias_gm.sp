@@ -32,7 +32,10 @@ xq1 sense vbase vss vss npn13G2 Nx=1
 xpref vbase gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
 xpsense sense gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
 xpdiode gate gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
-xndrive gate sense vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xndrive gate sense drive_foot vss sg13_lv_nmos w=10u l=0.5u ng=2
+* The driver's foot opens when en is low. Without it the core can hold itself on in
+* power-down (seen at ss and 85 C), because xndrive overpowers the gate line pull-up.
+xnfoot drive_foot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * mirror outputs
 xplna ib_lna gate vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32

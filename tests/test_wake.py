@@ -63,6 +63,13 @@ def test_envelope_still_settling_at_the_end_is_refused():
         wake.figures(transient(slow), F)
 
 
+def test_switch_alone_without_gain_is_refused():
+    # 30 dB of rise, from -60 dB asleep to -30 dB with the arm on and the amplifier dead
+    dead = lambda t: np.where(t < REQUEST, 5e-4, np.where(t < REQUEST + 1e-9, 5e-4, 1.6e-2))
+    with pytest.raises(wake.Refused, match="amplifier has not woken"):
+        wake.figures(transient(dead), F)
+
+
 def test_dead_circuit_is_refused():
     with pytest.raises(wake.Refused):
         wake.figures(transient(lambda t: np.full_like(t, 1e-3)), F)
@@ -73,6 +80,12 @@ def test_settle_of_a_bias_signal():
     current = lambda t: {"i_lna": np.where(t < REQUEST, 0.0, 1 - np.exp(-(t - REQUEST) / tau))}
     found = wake.figures(transient(step_at(20e-9), extra=current), F)
     assert found["t_ib_lna_ns"] == pytest.approx(tau * np.log(50) * 1e9, abs=0.1)
+
+
+def test_bias_signal_still_moving_at_the_end_is_refused():
+    current = lambda t: {"i_lna": np.where(t < REQUEST, 0.0, (t - REQUEST) / 60e-9)}
+    with pytest.raises(wake.Refused, match="still more than 2 %"):
+        wake.figures(transient(step_at(20e-9), extra=current), F)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

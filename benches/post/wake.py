@@ -5,6 +5,8 @@ S21(t) = 20 log10(2 |V_out| / |V_source|) for a 50 ohm source and load. The wake
 from the request's rising edge to the last entry of S21 into 1 dB of its final value.
 The result is refused unless the last 5 ns are flat within 0.1 dB and the final S21 lies
 at least 20 dB above its level before the request, so a dead or late circuit never reads fast.
+It is also refused when the final S21 is below 0 dB: the switch alone turning on lifts
+S21 by more than 20 dB from sleep, but only a live amplifier has gain.
 """
 
 import argparse
@@ -16,6 +18,7 @@ import numpy as np
 FLAT_WINDOW = 5e-9
 FLAT_DB = 0.1
 RISE_DB = 20.0
+GAIN_DB = 0.0
 BAND_DB = 1.0
 GUARD = 0.5e-9
 
@@ -101,6 +104,8 @@ def wake_time(centres, s21, request):
     level_before = float(np.max(s21[before]))
     if final - level_before < RISE_DB:
         raise Refused(f"final S21 {final:.1f} dB is only {final - level_before:.1f} dB above its level before the request")
+    if final < GAIN_DB:
+        raise Refused(f"final S21 {final:.1f} dB is a loss: the amplifier has not woken")
     outside = np.flatnonzero((centres >= request) & (np.abs(s21 - final) > BAND_DB))
     settled = centres[outside[-1] + 1] if len(outside) else request
     return settled - request, final, level_before
@@ -125,6 +130,8 @@ def settle_time(time, values, start, share, frequency):
     if final == 0:
         raise Refused("the settling signal ends at zero")
     outside = np.flatnonzero((centres >= start) & (np.abs(mean - final) > share * abs(final)))
+    if len(outside) and outside[-1] == len(centres) - 1:
+        raise Refused(f"the settling signal is still more than {100 * share:g} % from its final value at the end")
     return (centres[outside[-1] + 1] if len(outside) else start) - start
 
 

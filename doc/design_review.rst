@@ -1,0 +1,203 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner. The first landing on transistors was then run at
+the five corners and reviewed again, together with the plan for corners, layout and
+model. Every fault that could be shown is listed below with its failing case, its
+severity, the fix taken (or the reason for none) and the run or test that covers it.
+Figures are from the schematic unless a row says otherwise.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Receive state, every corner. Without a blocking capacitor, b1 sees about 60 ohm
+       to ground through Lb, the on arm and the port, against 2 kohm of R_B, so the LNA
+       base sits near 25 mV and the chain is off.
+     - high
+     - Cin (cap_cmim, about 1 pF) inside lna, in the series match with Lb. Every
+       channel node of the switch rests at 0 V through rppd to vss, so an on arm has
+       the full supply as VGS.
+     - The sp bench prints v_ant_mv, v_rx_mv and v_b1_mv. At tt all three are below
+       1 uV and the LNA runs at 4.15 mA.
+   * - F2
+     - sleep_current at fast_hot. A flop and a latch clock gate toggling at 250 MHz in
+       power-down draw 8 to 11 uA from vddd, which with the analog blocks passes 10 uA.
+     - high
+     - No flop or latch clock pin toggles in SLEEP. rx_req and tx_req open a static
+       clock gate (one kit NAND cell) asynchronously, and the synchroniser and the
+       precharge count run on the gated clock. sg13g2_lgcp_1 is not used.
+     - The sleep bench runs the synthesised sequencer on the kit's cell netlists at
+       85 C and prints the vddd current alone. The wake bench applies rx_req 0.1 ns
+       after a rising clock edge.
+   * - F3
+     - wake at slow_cold. Bases of 3.5 to 5.5 pF need 4 to 6 pC in the precharge
+       window, and a single pair of replica instances has 3.7 mV of sigma in VBE.
+     - high
+     - At most 1.5 pF on each base (Cin near 1 pF, Cf near 0.3 pF). Replicas at the
+       main devices' current density, fed from ib_fast while pchg is high and built
+       from repeated instances.
+     - The wake bench prints dv_base1_mv and dv_base2_mv, the base voltages minus
+       final 1 ns after pchg falls.
+   * - F4
+     - wake at slow_cold. A bias gate line of 1.5 to 2 pF in weak inversion slews in
+       about 45 ns, and the reference diodes start from zero.
+     - high
+     - Mirror outputs in moderate inversion, 100 uA in each core branch, a capacitive
+       kick on the gate line when en rises, and every entry to RECEIVE through
+       PRECHARGE.
+     - The wake bench prints t_ib_lna_ns, the time after the request from which the
+       LNA current stays within 2 % of final. The restart at -40 C is still too slow
+       (R5).
+   * - F5
+     - nf at slow_hot. An LNA device of Nx = 7 carries about 24 ohm of series noise,
+       and the chain reaches 6.2 dB.
+     - high
+     - The LNA device is eight instances of Nx = 5.
+     - The lna_block bench gives 2.24 dB for the LNA alone at tt, and the noise bench
+       3.87 dB for the chain at tt.
+   * - F6
+     - The worst-corner budget did not add up, and the passive losses were taken at
+       290 K.
+     - medium
+     - The budget carries a slow_hot column with passives at 358 K and a pad and ESD
+       line.
+     - The noise bench prints each block's share of the excess output noise.
+   * - F7
+     - nf at the cold and hot corners. A port resistor with temp= is handled
+       differently by different ngspice versions, so 6.2 dB can read 5.5 dB.
+     - medium
+     - F = 1 + (N_total - N_source)/(N_source 290/T) from the per-source noise, with
+       the output load noiseless.
+     - tests/test_noise_figure.py: a matched 3.01 dB attenuator reads 3.49 dB at
+       85 C and 2.56 dB at -40 C through ngspice.
+   * - F8
+     - Base current through R_B moves b1 by 2.7 to 25 mV over beta, and the LNA
+       current by -13 to +10 %.
+     - medium
+     - A resistor of N R_B in the base lead of each mirror reference, with N the
+       mirror ratio, in lna, gain_stage and fastcharge.
+     - The sp bench prints i_lna_error_pct against the PTAT target (3.7 % at tt).
+   * - F9
+     - wake at slow_cold. A 50 ohm precharge switch puts about 60 fC on the base as it
+       opens, a step of 11 to 17 mV.
+     - medium
+     - A PMOS switch of about 200 ohm with a half-size dummy, driven by a local
+       inverter pair.
+     - dv_base1_mv and dv_base2_mv of the wake bench.
+   * - F10
+     - A wake sample that never wakes reads near 0 ns, a run that ends in a slow tail
+       reads early, and a start-up that never lets go still passes iref.
+     - medium
+     - The wake measurement refuses a transient whose last 5 ns move by more than
+       0.1 dB or whose final S21 is less than 20 dB above its level before the
+       request. The startup bench prints the start-up device's current as a share
+       of iref.
+     - tests/test_wake.py (a flat envelope and one still settling both fail, a known
+       20 ns settle reads 20 ns). The row startup_release holds the start-up current
+       below 1 % of iref.
+
+Sequencer cases
+---------------
+
+Three further cases were found by reading the plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Both requests high. If RECEIVE left on tx_req and TRANSMIT on rx_req, the
+       sequencer would toggle between the arms every few cycles for as long as both
+       are held.
+     - high
+     - Transmit has priority. TRANSMIT leaves only when tx_req is low, to PRECHARGE
+       if rx_req is high and otherwise to SLEEP.
+     - An Icarus run of rtl/komet_rx_seq.sv with both orders of overlap and both
+       requests held for 200 ns saw no arm change while held. The self-checking
+       sequencer bench that will keep this case is not built yet.
+   * - S2
+     - tx_req alone from SLEEP. If both requests raised bias_en, pchg and rx_on
+       asynchronously, the receive arm would turn on and the LNA would bias before
+       TRANSMIT.
+     - high
+     - Only rx_req with tx_req low starts the receive outputs asynchronously. From
+       SLEEP, tx_req only opens the clock gate.
+     - The same Icarus run, sampling every 0.1 ns for 100 ns after tx_req rises
+       from SLEEP, saw rx_on, bias_en and pchg stay low.
+   * - S3
+     - Wake settling. Cf is multiplied by the LNA's gain, so with R_B of 2 kohm the
+       base time constant is 7 to 10 ns, not 3 ns.
+     - medium
+     - The base time constant is budgeted with Cf (1 + gm RL). R_B is about 600 ohm,
+       with N R_B scaled to match.
+     - The lna_block bench, releasing a 7 mV precharge offset: 3.0 ns at tt and
+       3.9 ns at slow_cold.
+
+First landing
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - S11 at 8 GHz. The match is centred near 15 GHz, so the band edge reads
+       -8.3 dB at tt with little left for the drawn core.
+     - medium
+     - Not yet taken. Lb, Cin, Cf and Rf are to be moved together toward 10 GHz.
+     - The sp bench at every corner (-8.28 dB at tt).
+   * - R2
+     - iso at every corner. The transmit state had no operating point, with NaN in
+       npn13G2's thermal limiting.
+     - high
+     - In power-down the bias mirror outputs floated on leakage (ib_lna near 0.45 V,
+       ib_fast near vdd). NMOS pull-downs now hold ib_lna, ib_gain and ib_fast at vss
+       when en is low. At fast_cold the first plain Newton step still failed, so
+       every bench starts its operating point with gmin stepping (noopiter).
+     - iso at every corner: 28.9 dB at slow_hot to 31.8 dB at fast_cold.
+   * - R3
+     - bias_startup judged only the supply ramp, so a bias that starts from the ramp
+       but not from an enable step passed.
+     - medium
+     - iref_ua is the lower of the ramp current and the current 20 ns after en rises.
+     - The startup bench at -40 C and 85 C at every corner.
+   * - R4
+     - See S3.
+     - medium
+     - See S3.
+     - See S3.
+   * - R5
+     - wake at slow_cold. After en rises the kick leaves the gate line short of its
+       operating level and the start-up path adds nothing, so the bias crawls.
+     - high
+     - Not yet taken. The start-up is to be redesigned so that the loop reaches its
+       operating point within the wake budget at every corner.
+     - The startup bench reads 1.29 uA 20 ns after en at tt and -40 C, and 0.30 uA
+       at slow_cold. The row bias_startup is pending.
+   * - R6
+     - Wake tail. At precharge release the bias gate line steps and the LNA current
+       creeps up by 7 % at tt over about 20 ns.
+     - medium
+     - Not yet taken.
+     - The wake bench runs long enough that its last 5 ns are flat.
