@@ -67,6 +67,11 @@ def parse(verilog):
     for left, right in assigns:
         if "'" in right:
             raise ValueError(f"constant assignment to {left}: map constants to tie cells")
+    statements = [statement.strip() for statement in body.split(";") if statement.strip()]
+    declared = re.compile(r"^(input|output|inout|wire|reg|assign|supply0|supply1)\b")
+    for statement in statements:
+        if not declared.match(statement) and not statement.startswith("sg13g2_"):
+            raise ValueError(f"not a kit cell instance or a declaration: {statement[:60]}")
     instances = []
     for cell, instance, pins in re.findall(r"\b(sg13g2_\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\)\s*;", body, flags=re.S):
         connections = {pin: net_name(net) for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[\w\[\]]+)\s*\)", pins)}
@@ -74,7 +79,18 @@ def parse(verilog):
     return name, ports, assigns, instances
 
 
+def distinct_names(verilog):
+    """Fail where two Verilog nets would become the same SPICE node."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", verilog, flags=re.S)
+    seen = {}
+    for net in set(re.findall(r"\b(?:input|output|inout|wire)\s+(\\\S+|\w+)", text)):
+        node = net_name(net)
+        if seen.setdefault(node, net) != net:
+            raise ValueError(f"nets {seen[node]} and {net} both become {node}")
+
+
 def to_spice(verilog, kit_spice, supplies):
+    distinct_names(verilog)
     name, ports, assigns, instances = parse(verilog)
     orders = kit_pin_orders(kit_spice)
     nets = Nets()
