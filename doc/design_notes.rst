@@ -38,3 +38,58 @@ only after 200 ns) and 0.30 uA at slow_cold, against 5 uA and a wake budget of 5
 for the bias. The kick capacitor does not take the gate line to its operating level
 and the start-up path does not conduct. This is open, and the bias_startup row is
 pending until the start-up is redesigned.
+
+Bias held on in power-down
+--------------------------
+
+At slow_cold with the temperature set to 85 C, the sleep bench drew 15.3 mA from vdd.
+The operating point had found the bias core running with en low (gate line at
+0.46 V), and the LNA and gain stage drew their full currents. The same state turned
+up at tt in mismatch, where the wake bench's operating point then failed in all six
+samples. The loop has a second stable state because xndrive, a 10 um NMOS driven by
+the sense node, overpowers the 4 um PMOS that pulls the gate line to vdd, and the 1 um
+clamps on vbase and sense lose to the 40 um core PMOS. An NMOS foot under xndrive,
+gated by en, now opens the loop in power-down. The sleep bench then reads 1.01 uA at
+slow_cold (85 C), and all six wake samples run. The foot also took the ripple of ib_lna
+in bias_block from 1.5 % to 0.06 % at tt.
+
+A wake that reads fast with the LNA dead
+----------------------------------------
+
+At slow_cold the receive arm turns on while the bias stays off, so S21 rises from
+-76 dB to -51 dB. That is more than the 20 dB rise that the wake measurement asked
+for, and without the LNA current column it read a wake time of about 20.6 ns. The
+measurement now also refuses a final S21 below 0 dB. It also refuses an LNA current
+that is still more than 2 % from its final value at the end of the run, where it
+used to stop with an index error.
+
+Transmit to receive at slow_cold
+--------------------------------
+
+`make wake-from-transmit` runs the wake_from_transmit bench at slow_cold. The run on
+the schematic with the bias foot in place was refused ("final S21 -51.4 dB is a loss:
+the amplifier has not woken"), for the same reason as the wake from sleep (R5 of the
+review table). At tt the same bench reads 32.1 ns and 14.21 dB, against 28.8 ns from
+sleep. From TRANSMIT the receive outputs are not started asynchronously, so bias_en
+and pchg rise only when the state machine enters PRECHARGE and the precharge lasts
+two clock cycles (8 ns) instead of about 20 ns. The bases are then 3.1 mV (LNA) and
+5.9 mV (gain stage) from final 1 ns after release, against the 3 mV aim.
+
+Clock gate in power-down
+------------------------
+
+No flop clock pin toggles in SLEEP, but the clock input of the gate cell
+(sg13g2_nand2b_1) drives an inverter inside the cell that switches every cycle. At
+fast_hot (85 C) vddd draws 1.98 uA with the clock running and 0.51 uA with it
+stopped, so the gate cell takes most of the sequencer's 2 uA budget. The row is met
+with 2.76 uA in all. A gate cell whose clock input does not switch an inner node when
+disabled would leave more margin.
+
+Solver message at the operating point
+-------------------------------------
+
+"The temperature limiting function received NaN" is still printed once during the
+first solution of the sp, noise, iso, wake and sleep benches, in every run of the
+sign-off (not in startup, which starts from a zero supply), although every solution
+then converges. It comes from npn13G2's self-heating node during gmin stepping, and no
+device has its self-heating turned off.

@@ -38,8 +38,9 @@ Plan
        clock gate (one kit NAND cell) asynchronously, and the synchroniser and the
        precharge count run on the gated clock. sg13g2_lgcp_1 is not used.
      - The sleep bench runs the synthesised sequencer on the kit's cell netlists at
-       85 C and prints the vddd current alone. The wake bench applies rx_req 0.1 ns
-       after a rising clock edge.
+       85 C, with the clock running, and counts no edge of the gated clock in SLEEP.
+       Both supplies draw 1.01 to 2.76 uA, and vddd alone 0.98 to 1.98 uA (fast).
+       The wake bench applies rx_req 0.1 ns after a rising clock edge.
    * - F3
      - wake at slow_cold. Bases of 3.5 to 5.5 pF need 4 to 6 pC in the precharge
        window, and a single pair of replica instances has 3.7 mV of sigma in VBE.
@@ -48,7 +49,8 @@ Plan
        main devices' current density, fed from ib_fast while pchg is high and built
        from repeated instances.
      - The wake bench prints dv_base1_mv and dv_base2_mv, the base voltages minus
-       final 1 ns after pchg falls.
+       final 1 ns after pchg falls: -0.38 and -1.27 mV at tt, at most 0.93 and
+       2.94 mV in size at every corner that wakes and in the six tt samples.
    * - F4
      - wake at slow_cold. A bias gate line of 1.5 to 2 pF in weak inversion slews in
        about 45 ns, and the reference diodes start from zero.
@@ -57,8 +59,9 @@ Plan
        kick on the gate line when en rises, and every entry to RECEIVE through
        PRECHARGE.
      - The wake bench prints t_ib_lna_ns, the time after the request from which the
-       LNA current stays within 2 % of final. The restart at -40 C is still too slow
-       (R5).
+       LNA current stays within 2 % of final. It reads 30.8 ns at tt, after pchg falls
+       at 20.1 ns, because of the slow tail (R6), and the restart at -40 C is still
+       too slow (R5).
    * - F5
      - nf at slow_hot. An LNA device of Nx = 7 carries about 24 ohm of series noise,
        and the chain reaches 6.2 dB.
@@ -87,7 +90,9 @@ Plan
      - medium
      - A resistor of N R_B in the base lead of each mirror reference, with N the
        mirror ratio, in lna, gain_stage and fastcharge.
-     - The sp bench prints i_lna_error_pct against the PTAT target (3.7 % at tt).
+     - The sp bench prints i_lna_error_pct against the PTAT target: 3.6 % at tt,
+       but -6.3 % at slow_hot and +14 % at fast_cold, so the 3 % aim is not met over
+       corners yet.
    * - F9
      - wake at slow_cold. A 50 ohm precharge switch puts about 60 fC on the base as it
        opens, a step of 11 to 17 mV.
@@ -101,10 +106,11 @@ Plan
      - medium
      - The wake measurement refuses a transient whose last 5 ns move by more than
        0.1 dB or whose final S21 is less than 20 dB above its level before the
-       request. The startup bench prints the start-up device's current as a share
-       of iref.
-     - tests/test_wake.py (a flat envelope and one still settling both fail, a known
-       20 ns settle reads 20 ns). The row startup_release holds the start-up current
+       request. It also refuses a final S21 below 0 dB, because the receive arm
+       turning on with the LNA dead lifts S21 by about 25 dB (seen at slow_cold).
+       The startup bench prints the start-up device's current as a share of iref.
+     - tests/test_wake.py (a flat envelope, one still settling and one with no gain
+       all fail, a known 20 ns settle reads 20 ns). The row startup_release holds the start-up current
        below 1 % of iref.
 
 Sequencer cases
@@ -200,4 +206,24 @@ First landing
        creeps up by 7 % at tt over about 20 ns.
      - medium
      - Not yet taken.
-     - The wake bench runs long enough that its last 5 ns are flat.
+     - The wake bench runs to 150 ns after the request, so its last 5 ns are flat
+       at every corner that wakes. t_ib_lna_ns is still 10 to 15 ns after release.
+   * - R7
+     - sleep_current at ss and 85 C, and the wake operating point in mismatch. The
+       bias core has a second stable state with en low: xndrive overpowers the gate
+       line pull-up, so the core holds itself on and the LNA and gain stage draw
+       15 mA in power-down.
+     - high
+     - An NMOS foot under xndrive, gated by en, breaks the loop in power-down, so
+       the off state is the only one.
+     - sleep at every corner (1.01 uA at slow_cold, 85 C), and wake in the six tt
+       mismatch samples, which now all find their operating point.
+
+Layout and model
+----------------
+
+The findings on the plan for the drawn core and the model (extraction of the isolbox
+blocks, the blocks drawn as their own cells, probes of inner nets as ports, pinned
+packages in CI, and a circuit fault that moves a figure of the model) bear on parts
+that are not built yet. They are on the pending list with those parts. The Python
+packages are already installed at pinned versions by .ci/run.
