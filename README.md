@@ -27,8 +27,8 @@ The table below is spec/table.md of a whole `signoff run` of signoff/komet_rx.to
 the schematic (estimated wire loads, no layout yet), at the five corners and in the
 mismatch samples. Rows that are not met stand in signoff/pending with their reason.
 
-The run was a whole `signoff run signoff/komet_rx.toml` (signoff 1.6c) on the commit
-that added this table, before the emitter-ratio fault was put on the pending list.
+The run was .ci/run on a clean clone of the commit before this table was added (the
+circuits and benches are the same), with signoff 1.6c. Its last line was SIGNOFF OPEN.
 Per corner, the wake-up time was 28.8 ns at tt, 28.1 ns at fast_cold, 26.7 ns at slow_hot
 and 25.6 ns at fast_hot. At slow_cold the bias does not restart, so the macro does not
 wake and the wake and function rows have no value there.
