@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure met while designing the macro is kept here with its cause and its fix.
-Figures are from the schematic, in the run named beside them.
+Every figure is from the schematic. Each comes from a `signoff sim` run of the bench
+named beside it, at the corner named, unless it is said to come from a scratch deck
+that is not kept in the project.
 
 Bias loop ringing after enable
 ------------------------------
@@ -21,7 +23,8 @@ were held by nothing but leakage. At tt ib_lna and ib_gain floated near 0.45 V, 
 the reference and main bases behind them, and ib_fast rose to 1.18 V. The solver met
 npn13G2 at currents of a few picoamperes and found NaN in its self-heating limiter.
 
-Three NMOS pull-downs now hold ib_lna, ib_gain and ib_fast at vss while en is low, so
+The node voltages are from a scratch copy of the iso deck at tt that printed the
+operating point. Three NMOS pull-downs now hold ib_lna, ib_gain and ib_fast at vss while en is low, so
 every HBT base of the macro is at vss in power-down. That was enough at tt, slow_cold,
 slow_hot and fast_hot. At fast_cold the first plain Newton step from zero still gave
 NaN, so every bench starts its operating point with gmin stepping (the noopiter
@@ -80,8 +83,8 @@ Clock gate in power-down
 
 No flop clock pin toggles in SLEEP, but the clock input of the gate cell
 (sg13g2_nand2b_1) drives an inverter inside the cell that switches every cycle. At
-fast_hot (85 C) vddd draws 1.98 uA with the clock running and 0.51 uA with it
-stopped, so the gate cell takes most of the sequencer's 2 uA budget. The row is met
+fast_hot (85 C) vddd draws 1.98 uA in the sleep bench with the clock running, and
+0.51 uA in a scratch copy of that deck with the clock source held low, so the gate cell takes most of the sequencer's 2 uA budget. The row is met
 with 2.76 uA in all. A gate cell whose clock input does not switch an inner node when
 disabled would leave more margin.
 

@@ -6,7 +6,10 @@ cases through it at the worst corner. The first landing on transistors was then 
 the five corners and reviewed again, together with the plan for corners, layout and
 model. Every fault that could be shown is listed below with its failing case, its
 severity, the fix taken (or the reason for none) and the run or test that covers it.
-Figures are from the schematic unless a row says otherwise.
+Every figure is from the schematic. Figures over the corners and the mismatch samples
+come from the whole sign-off run named under Results in the README (.ci/run on a clean
+clone, signoff 1.6c, ending SIGNOFF OPEN). Block figures come from `signoff sim` runs of
+the bench named in the row, at the corner named.
 
 Plan
 ----
@@ -134,8 +137,9 @@ Three further cases were found by reading the plan against the specification.
      - high
      - Transmit has priority. TRANSMIT leaves only when tx_req is low, to PRECHARGE
        if rx_req is high and otherwise to SLEEP.
-     - An Icarus run of rtl/komet_rx_seq.sv with both orders of overlap and both
-       requests held for 200 ns saw no arm change while held. The self-checking
+     - An Icarus run of rtl/komet_rx_seq.sv, from a scratch testbench that is not
+       kept in the project, with both orders of overlap and both requests held for
+       200 ns, saw no arm change while held. The self-checking
        sequencer bench that will keep this case is not built yet.
    * - S2
      - tx_req alone from SLEEP. If both requests raised bias_en, pchg and rx_on
