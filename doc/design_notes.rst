@@ -11,8 +11,9 @@ Bias loop ringing after enable
 
 The first cut of bias_gm rang after en rose, because the sense node of the
 constant-gm loop has high gain and nothing set its phase. A zero of 20 kohm and 0.5 pF
-(near 16 MHz) was placed on the sense node. The bias_block bench at tt now shows 1.5 %
-peak-to-peak on ib_lna from 100 to 120 ns after the enable step.
+(near 16 MHz) was placed on the sense node. The bias_block bench at tt then showed 1.5 %
+peak-to-peak on ib_lna from 100 to 120 ns after the enable step, and 0.06 % once the
+foot described below was added.
 
 No operating point in the transmit state
 ----------------------------------------
