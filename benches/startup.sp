@@ -13,7 +13,7 @@ xqgain2 ib_gain ib_gain 0 0 npn13G2 Nx=1
 xqfast1 ib_fast ib_fast 0 0 npn13G2 Nx=5
 xqfast2 ib_fast ib_fast 0 0 npn13G2 Nx=5
 
-x1 en ib_lna ib_gain ib_fast vdd 0 bias_gm
+x1 en ib_lna ib_gain ib_fast sense sense vdd 0 bias_gm
 
 .save @n.x1.xpref.nsg13_lv_pmos[ids] @n.x1.xnstart.nsg13_lv_nmos[ids]
 .option method=gear
@@ -27,12 +27,14 @@ meas tran iref_off find iref at=31.9u
 
 * the enable step is judged inside the wake budget, 20 ns after en rises
 meas tran iref_step find iref at=32.021u
+meas tran t_step_90 when iref=0.9*iref_ramp rise=1 from=32.001u
 let iref_ramp_ua = iref_ramp*1e6
 let iref_step_ua = iref_step*1e6
 let iref_off_ua = iref_off*1e6
+let t_step_ns = (t_step_90 - 32.001u)*1e9
 let iref_ua = min(iref_ramp_ua, iref_step_ua)
 let i_start_ua = istart_ramp*1e6
 let start_share_pct = 100*istart_ramp/iref_ramp
-print iref_ua iref_ramp_ua iref_step_ua iref_off_ua i_start_ua start_share_pct
+print iref_ua iref_ramp_ua iref_step_ua t_step_ns iref_off_ua i_start_ua start_share_pct
 .endc
 .end

@@ -51,7 +51,7 @@ rload out 0 50
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 
-.save v(src) v(out) v(rx_req) v(pchg) v(xdut.xlna.base) v(xdut.xgain.b2) v(xdut.e1) i(vdd) i(vddd)
+.save v(src) v(out) v(rx_req) v(pchg) v(xdut.lna_base) v(xdut.gain_base) v(xdut.e1) i(vdd) i(vddd)
 .csparam vdd_cs={vdd}
 .csparam vddd_cs={vddd}
 .csparam l_emitter_cs={l_emitter}
@@ -60,8 +60,8 @@ xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 * nanoseconds after release (most at fast_cold) and the last 5 ns must be flat
 tran 1p 200n 0 5p
 
-let base1 = v(xdut.xlna.base)
-let base2 = v(xdut.xgain.b2)
+let base1 = v(xdut.lna_base)
+let base2 = v(xdut.gain_base)
 let i_lna = v(xdut.e1)/(2*pi*1e10*l_emitter_cs/10)
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-.subckt bias_gm en ib_lna ib_gain ib_fast vdd vss
+.subckt bias_gm en ib_lna ib_gain ib_fast sense drive vdd vss
 
 * enable
 xpen enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -28,11 +28,12 @@ xrcore emit8 vss vss rppd w=1u l=2.05u b=0
 xq1 sense vbase vss vss npn13G2 Nx=1
 
 * core pmos and gate line driver
+* The loop closes outside the cell (sense to drive), so that a bench can break it.
 * the diode sits on the nmos drain, never on a vbe node
 xpref vbase gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
 xpsense sense gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
 xpdiode gate gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
-xndrive gate sense drive_foot vss sg13_lv_nmos w=10u l=0.5u ng=2
+xndrive gate drive drive_foot vss sg13_lv_nmos w=10u l=0.5u ng=2
 * The driver's foot opens when en is low. Without it the core can hold itself on in
 * power-down (seen at ss and 85 C), because xndrive overpowers the gate line pull-up.
 xnfoot drive_foot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -43,13 +44,23 @@ xpgain ib_gain gate vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16
 xpfast ib_fast gate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=80
 
 * start-up
-xpstart kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xnstop kick vbase vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xnkickoff kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnstart gate kick vss vss sg13_lv_nmos w=0.15u l=12u ng=1
+* The start device pulls the gate line down until a tenth-size copy of the core current
+* outruns a weak sink, so the core's own current ends the kick at any corner. Ended by
+* vbase instead, it never conducted at ss and -40 C, where vbase rises well before iref.
+xpdetect detect gate vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1
+xndetect detect en vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ; 1 to 4 uA, trips at 15 to 40 % of iref
+xndetectoff detect enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpkick1 kick_mid enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpkick2 kick detect kick_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnkick1 kick detect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnkick2 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnstart gate kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; about 100 uA, 1.5 pF of gate line in 5 ns
+* The follower lifts sense to about one threshold below the kick, near its operating level,
+* so the driver conducts before the compensation capacitor has charged.
+xnstartsense vdd kick sense vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* loop compensation, 20 kohm and 0.5 pF, a zero near 16 MHz on the high-gain sense node
-xrzero sense sense_zero vss rppd w=0.5u l=38u
+* loop compensation, 2 kohm and 0.5 pF on the high-gain sense node
+xrzero sense sense_zero vss rppd w=0.5u l=3.8u
 xczero sense_zero vss cap_cmim w=18u l=18u
 
 * gate line kick on the falling enb edge

@@ -1,4 +1,4 @@
-.subckt gain_stage i2 d2 out ibias pc2 pchg vdd vss
+.subckt gain_stage i2 b2 d2 out ibias pc2 pchg vdd vss
 
 * precharge gate drive
 xpinv1 pchgb pchg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -1,6 +1,6 @@
 * resistive-feedback common-emitter lna
 
-.subckt lna b1 e1 o1 ibias pc1 pchg vdd vss
+.subckt lna b1 base e1 o1 ibias pc1 pchg vdd vss
 
 * input coupling, 1 pF
 xcin b1 base cap_cmim w=26u l=26u

@@ -16,7 +16,7 @@ vmfast ib_fast fast 0
 xqfast1 fast fast 0 0 npn13G2 Nx=5
 xqfast2 fast fast 0 0 npn13G2 Nx=5
 
-x1 en ib_lna ib_gain ib_fast vdd 0 bias_gm
+x1 en ib_lna ib_gain ib_fast sense sense vdd 0 bias_gm
 
 .option method=gear
 .control

@@ -19,7 +19,7 @@ xrsrc_sp vdd i2_sp 0 rppd w=4u l=0.85u b=0
 vchoke vdd dchoke 0
 xchoke_sp dchoke d2_sp coil l=1n
 vp2 out_sp 0 dc 0 ac 0 portnum 2 z0 50
-xsp i2_sp d2_sp out_sp ibias_sp pc2 low vdd 0 gain_stage
+xsp i2_sp b2_sp d2_sp out_sp ibias_sp pc2 low vdd 0 gain_stage
 
 * noise, the same source as a resistor and a noiseless load
 vsrc src 0 dc 0 ac 1
@@ -28,7 +28,7 @@ cblock_noise p1_noise i2_noise 10p
 xrsrc_noise vdd i2_noise 0 rppd w=4u l=0.85u b=0
 xchoke_noise vdd d2_noise coil l=1n
 rload_noise out_noise 0 50 noisy=0
-xnoise i2_noise d2_noise out_noise ibias_noise pc2 low vdd 0 gain_stage
+xnoise i2_noise b2_noise d2_noise out_noise ibias_noise pc2 low vdd 0 gain_stage
 
 * precharge state, switch on, probed from pc2
 vpc_pchg pc2_pchg 0 dc 0.8 ac 1
@@ -36,7 +36,7 @@ xrsrc_pchg vdd i2_pchg 0 rppd w=4u l=0.85u b=0
 cblock_pchg i2_pchg 0 10p
 xchoke_pchg vdd d2_pchg coil l=1n
 rload_pchg out_pchg 0 50
-xpchg i2_pchg d2_pchg out_pchg ibias_pchg pc2_pchg vdd vdd 0 gain_stage
+xpchg i2_pchg b2_pchg d2_pchg out_pchg ibias_pchg pc2_pchg vdd vdd 0 gain_stage
 
 .control
 op
@@ -47,7 +47,7 @@ set kelvin = "$&kelvin"
 let ic_main_ma = ic_main*1e3
 let ic_ratio = ic_main/(10*i_ref)
 let vce_main = v(xsp.cmain)
-let vbe_main = v(xsp.b2)
+let vbe_main = v(b2_sp)
 let v_ibias = v(ibias_sp)
 let choke_ma = i(vchoke)*1e3
 print ic_main_ma ic_ratio vce_main vbe_main v_ibias choke_ma
@@ -55,8 +55,8 @@ print ic_main_ma ic_ratio vce_main vbe_main v_ibias choke_ma
 * switch resistance and base node capacitance at 100 mhz
 ac lin 1 100e6 100e6
 let i_switch = -i(vpc_pchg)
-let ron_switch = real((v(pc2_pchg) - v(xpchg.b2))/i_switch)
-let c_base_pf = imag(i_switch/v(xpchg.b2))/(2*pi*100e6)*1e12
+let ron_switch = real((v(pc2_pchg) - v(b2_pchg))/i_switch)
+let c_base_pf = imag(i_switch/v(b2_pchg))/(2*pi*100e6)*1e12
 print ron_switch c_base_pf
 
 sp lin 400 0.1e9 40e9

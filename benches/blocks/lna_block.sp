@@ -17,7 +17,7 @@ rs source port 50
 xlb port b1 coil l={l_base}
 xle e1 0 coil l={l_emitter}
 
-xlna b1 e1 o1 ibias pc1 pchg vdd 0 lna
+xlna b1 base e1 o1 ibias pc1 pchg vdd 0 lna
 
 * gain stage input: coupling cap, 4 x nx=5 at 2 mA under an nmos cascode
 xcg o1 gain_base cap_cmim w=18u l=18u
@@ -39,7 +39,7 @@ let ic_lna_ma = 1e3*ic_lna
 let bias_error_pct = 100*(ic_lna/(4e-3*v(kelvin)/300.15) - 1)
 let load_drop_v = v(vdd) - v(o1)
 let vce_v = v(o1) - v(e1)
-let vbase_v = v(xlna.base)
+let vbase_v = v(base)
 let ibias_v = v(ibias)
 print ic_lna_ma bias_error_pct load_drop_v vce_v vbase_v ibias_v
 let hold = vbase_v + 0.01
@@ -63,7 +63,7 @@ print nf_lna_db
 * precharge release with pc1 10 mV above the final base voltage
 tran 10p 50n
 let release = v(pchg)/v(vdd)
-let deviation = v(xlna.base) - $base_final
+let deviation = v(base) - $base_final
 meas tran t_release when release=0.5 fall=1
 let t_hold = t_release - 0.6n
 let t1 = t_release + 1n
