@@ -38,8 +38,10 @@ xw3 rx_on 0 cparasitic c=20f
 xw4 tx_on 0 cparasitic c=20f
 xw5 a_ready 0 cparasitic c=5f
 
-* antenna tone, -30 dBm available, pad and ESD pair
-vsrc src 0 sin(0 20m 10g)
+* antenna tone, -40 dBm available, pad and ESD pair
+* At -30 dBm the LNA's rectified current lifted the final S21 0.65 dB above the .sp gain
+* at fast_cold, so the tone is kept 10 dB lower.
+vsrc src 0 sin(0 6.32m 10g)
 rsrc src ant 50
 xesd_p vdd ant 0 diodevdd_2kv
 xesd_n vdd ant 0 diodevss_2kv

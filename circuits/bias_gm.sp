@@ -44,11 +44,11 @@ xpgain ib_gain gate vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16
 xpfast ib_fast gate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=80
 
 * start-up
-* The start device pulls the gate line down until a tenth-size copy of the core current
+* The start device pulls the gate line down until a fifth-size copy of the core current
 * outruns a weak sink, so the core's own current ends the kick at any corner. Ended by
 * vbase instead, it never conducted at ss and -40 C, where vbase rises well before iref.
-xpdetect detect gate vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1
-xndetect detect en vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ; 1 to 4 uA, trips at 15 to 40 % of iref
+xpdetect detect gate vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
+xndetect detect en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; 1 to 7 uA, trips at 2 to 40 % of iref over the corners
 xndetectoff detect enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpkick1 kick_mid enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpkick2 kick detect kick_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1

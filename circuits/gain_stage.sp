@@ -20,7 +20,7 @@ xrbref ibias rbase vss rppd w=0.5u l=41.4u b=0
 xnref ibias vdd cref cref sg13_lv_nmos w=16u l=0.13u ng=4
 xqref1 cref rbase vss vss npn13G2 Nx=1
 xqref2 cref rbase vss vss npn13G2 Nx=1
-xisoref cref vdd vss isolbox w=10u l=10u
+xisoref cref vdd vss isolbox w=9.2u l=5.9u
 
 * base feed, r_b of 2 kohm
 xrb ibias b2 vss rppd w=0.5u l=3.6u b=0
@@ -35,7 +35,7 @@ xq4 cmain b2 vss vss npn13G2 Nx=5
 * the well is kept to the device outline because its junction loads cmain and lets
 * the cascode noise through at 10 ghz
 xncas d2 vdd cmain cmain sg13_lv_nmos w=160u l=0.13u ng=32
-xisocas cmain vdd vss isolbox w=18u l=9u
+xisocas cmain vdd vss isolbox w=10.2u l=20.2u
 
 * output load and match with the 1 nh choke
 xrload vdd d2 vss rppd w=4u l=2.4u b=0
@@ -44,9 +44,4 @@ xcout d2 out cap_cmim w=14u l=14u
 * the 1 kohm shunt keeps the output lossy where cout opens, so mu stays above 1.05 down to 0.1 ghz
 xrout out vss vss rppd w=1u l=3.5u b=0
 
-* wire loads
-xwb2 b2 vss cparasitic c=10f
-xwd2 d2 vss cparasitic c=15f
-xwcm cmain vss cparasitic c=10f
-xwout out vss cparasitic c=10f
 .ends gain_stage

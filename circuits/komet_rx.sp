@@ -3,7 +3,7 @@
 .include komet_rx_core.sp
 
 * coils outside the drawn core; the benches read the emitter coil's loss to find the lna current
-.param l_base=0.4n l_emitter=80p l_choke=1n
+.param l_base=0.7n l_emitter=80p l_choke=1n
 
 .subckt komet_rx ant tx out bias_en pchg rx_on tx_on vdd vss
 xcore ant tx rx b1 lna_base e1 o1 gain_base d2 out ib_lna ib_gain pc1 pc2 pchg rx_on tx_on vdd vss komet_rx_core
@@ -13,7 +13,13 @@ xchoke vdd d2 coil l={l_choke}
 xbias bias_en ib_lna ib_gain ib_fast bias_sense bias_sense vdd vss bias_gm
 xfast ib_fast pchg pc1 pc2 vdd vss fastcharge
 
-* estimated wire loads
+* estimated wire loads, those of the core's inner wiring included, since the core is
+* extracted only in its own configuration
+xw_rx rx vss cparasitic c=10f
+xw_b1 b1 vss cparasitic c=8f
+xw_o1 o1 vss cparasitic c=10f
+xw_d2 d2 vss cparasitic c=10f
+xw_out out vss cparasitic c=15f
 xw_iblna ib_lna vss cparasitic c=20f
 xw_ibgain ib_gain vss cparasitic c=20f
 xw_ibfast ib_fast vss cparasitic c=20f

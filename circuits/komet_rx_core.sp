@@ -5,11 +5,4 @@
 xsw ant tx rx rx_on tx_on vdd vss trx_switch
 xlna b1 lna_base e1 o1 ib_lna pc1 pchg vdd vss lna
 xgain o1 gain_base d2 out ib_gain pc2 pchg vdd vss gain_stage
-
-* estimated wire loads between the blocks and to the pins
-xw_rx rx vss cparasitic c=10f
-xw_b1 b1 vss cparasitic c=8f
-xw_o1 o1 vss cparasitic c=10f
-xw_d2 d2 vss cparasitic c=10f
-xw_out out vss cparasitic c=15f
 .ends komet_rx_core

@@ -42,8 +42,4 @@ xmp2 pchg_d pchg_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 * precharge switch, about 200 ohm, with half-size dummy
 xms base pchg_n pc1 vdd sg13_lv_pmos w=20u l=0.13u ng=10
 xmd base pchg_d base vdd sg13_lv_pmos w=10u l=0.13u ng=5
-
-* wire loads
-xwb base vss cparasitic c=10f
-xwf feedback vss cparasitic c=5f
 .ends lna

@@ -19,8 +19,8 @@ xrx_series_rg1 rx_on rx_series_gate1 vss rppd w=0.5u l=10u ; 5 kohm, about 80 ti
 xrx_series_rg2 rx_on rx_series_gate2 vss rppd w=0.5u l=10u
 xrx_series_rb1 rx_series_body1 vss vss rppd w=0.5u l=40u ; 20 kohm, body floats at rf
 xrx_series_rb2 rx_series_body2 vss vss rppd w=0.5u l=40u
-xrx_series_well1 rx_series_body1 rx_series_nwell1 vss isolbox w=13u l=15.5u ; 25 fingers of 10 um
-xrx_series_well2 rx_series_body2 rx_series_nwell2 vss isolbox w=13u l=15.5u
+xrx_series_well1 rx_series_body1 rx_series_nwell1 vss isolbox w=19.3u l=15.78u ; outer size of the drawn well, ring included
+xrx_series_well2 rx_series_body2 rx_series_nwell2 vss isolbox w=19.3u l=15.78u
 xrx_series_rn1 vdd rx_series_nwell1 vss rppd w=0.5u l=40u ; floating n-well puts the small well-to-substrate cap in series
 xrx_series_rn2 vdd rx_series_nwell2 vss rppd w=0.5u l=40u
 
@@ -31,8 +31,8 @@ xrx_shunt_rg1 rx_off rx_shunt_gate1 vss rppd w=0.5u l=40u
 xrx_shunt_rg2 rx_off rx_shunt_gate2 vss rppd w=0.5u l=40u
 xrx_shunt_rb1 rx_shunt_body1 vss vss rppd w=0.5u l=40u
 xrx_shunt_rb2 rx_shunt_body2 vss vss rppd w=0.5u l=40u
-xrx_shunt_well1 rx_shunt_body1 rx_shunt_nwell1 vss isolbox w=13u l=6.5u
-xrx_shunt_well2 rx_shunt_body2 rx_shunt_nwell2 vss isolbox w=13u l=6.5u
+xrx_shunt_well1 rx_shunt_body1 rx_shunt_nwell1 vss isolbox w=9.94u l=15.78u
+xrx_shunt_well2 rx_shunt_body2 rx_shunt_nwell2 vss isolbox w=9.94u l=15.78u
 xrx_shunt_rn1 vdd rx_shunt_nwell1 vss rppd w=0.5u l=40u
 xrx_shunt_rn2 vdd rx_shunt_nwell2 vss rppd w=0.5u l=40u
 
@@ -48,9 +48,9 @@ xtx_series_rg3 tx_on tx_series_gate3 vss rppd w=0.5u l=40u
 xtx_series_rb1 tx_series_body1 vss vss rppd w=0.5u l=40u
 xtx_series_rb2 tx_series_body2 vss vss rppd w=0.5u l=40u
 xtx_series_rb3 tx_series_body3 vss vss rppd w=0.5u l=40u
-xtx_series_well1 tx_series_body1 tx_series_nwell1 vss isolbox w=13u l=7u
-xtx_series_well2 tx_series_body2 tx_series_nwell2 vss isolbox w=13u l=7u
-xtx_series_well3 tx_series_body3 tx_series_nwell3 vss isolbox w=13u l=7u
+xtx_series_well1 tx_series_body1 tx_series_nwell1 vss isolbox w=10.46u l=15.78u
+xtx_series_well2 tx_series_body2 tx_series_nwell2 vss isolbox w=10.46u l=15.78u
+xtx_series_well3 tx_series_body3 tx_series_nwell3 vss isolbox w=10.46u l=15.78u
 xtx_series_rn1 vdd tx_series_nwell1 vss rppd w=0.5u l=40u
 xtx_series_rn2 vdd tx_series_nwell2 vss rppd w=0.5u l=40u
 xtx_series_rn3 vdd tx_series_nwell3 vss rppd w=0.5u l=40u
@@ -65,9 +65,9 @@ xtx_shunt_rg3 tx_off tx_shunt_gate3 vss rppd w=0.5u l=40u
 xtx_shunt_rb1 tx_shunt_body1 vss vss rppd w=0.5u l=40u
 xtx_shunt_rb2 tx_shunt_body2 vss vss rppd w=0.5u l=40u
 xtx_shunt_rb3 tx_shunt_body3 vss vss rppd w=0.5u l=40u
-xtx_shunt_well1 tx_shunt_body1 tx_shunt_nwell1 vss isolbox w=13u l=6u
-xtx_shunt_well2 tx_shunt_body2 tx_shunt_nwell2 vss isolbox w=13u l=6u
-xtx_shunt_well3 tx_shunt_body3 tx_shunt_nwell3 vss isolbox w=13u l=6u
+xtx_shunt_well1 tx_shunt_body1 tx_shunt_nwell1 vss isolbox w=9.42u l=15.78u
+xtx_shunt_well2 tx_shunt_body2 tx_shunt_nwell2 vss isolbox w=9.42u l=15.78u
+xtx_shunt_well3 tx_shunt_body3 tx_shunt_nwell3 vss isolbox w=9.42u l=15.78u
 xtx_shunt_rn1 vdd tx_shunt_nwell1 vss rppd w=0.5u l=40u
 xtx_shunt_rn2 vdd tx_shunt_nwell2 vss rppd w=0.5u l=40u
 xtx_shunt_rn3 vdd tx_shunt_nwell3 vss rppd w=0.5u l=40u
@@ -84,16 +84,5 @@ xtx_mid1_return tx_mid1 vss vss rppd w=0.5u l=60u
 xtx_mid2_return tx_mid2 vss vss rppd w=0.5u l=60u
 xtx_shunt_mid1_return tx_shunt_mid1 vss vss rppd w=0.5u l=60u
 xtx_shunt_mid2_return tx_shunt_mid2 vss vss rppd w=0.5u l=60u
-
-* estimated wire loads
-xant_wire ant vss cparasitic c=10f
-xrx_wire rx vss cparasitic c=10f
-xtx_wire tx vss cparasitic c=10f
-xrx_mid_wire rx_mid vss cparasitic c=3f
-xrx_shunt_mid_wire rx_shunt_mid vss cparasitic c=3f
-xtx_mid1_wire tx_mid1 vss cparasitic c=3f
-xtx_mid2_wire tx_mid2 vss cparasitic c=3f
-xtx_shunt_mid1_wire tx_shunt_mid1 vss cparasitic c=3f
-xtx_shunt_mid2_wire tx_shunt_mid2 vss cparasitic c=3f
 
 .ends trx_switch

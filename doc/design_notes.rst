@@ -36,12 +36,42 @@ so it was not kept. Isolation then read 28.9 dB (slow_hot) to 31.8 dB (fast_cold
 Bias restart at -40 C
 ---------------------
 
-Judged 20 ns after an enable step instead of 1.5 us after it, the bias does not
-restart in time when cold. The startup bench gives 1.29 uA at tt and -40 C (82.5 uA
-only after 200 ns) and 0.30 uA at slow_cold, against 5 uA and a wake budget of 5 ns
-for the bias. The kick capacitor does not take the gate line to its operating level
-and the start-up path does not conduct. This is open, and the bias_startup row is
-pending until the start-up is redesigned.
+Judged 20 ns after an enable step instead of 1.5 us after it, the first start-up did
+not restart the bias in time when cold. The startup bench gave 1.29 uA at tt and -40 C
+(82.5 uA only after 200 ns) and 0.30 uA at slow_cold. The kick capacitor did not take
+the gate line to its operating level, and the start NMOS, held by vbase, never
+conducted. The start-up now pulls the gate line down through a 1/0.5 um NMOS until a
+copy of the core current outruns a weak sink, and a follower lifts the sense node at
+the same time. The startup bench then reads 75 uA at slow_cold and -40 C 20 ns after
+en, with 90 % reached 3.4 ns after the step.
+
+Bias loop with no phase margin
+------------------------------
+
+With its loop broken by a Tian probe between the sense node and the driver's gate,
+the bias read 2.1 degrees of phase margin at tt and -40 C, crossing unity near
+790 MHz. The 20 kohm zero resistor left the sense node's gain high up to the gate
+line's pole. With 2 kohm and 0.5 pF the loop bench reads 59 to 70 degrees over the
+corners. A 1 pF capacitor gave more margin but slowed the start-up, because the
+detector released the start device before the sense node had charged.
+
+Start-up held on at a crossing
+------------------------------
+
+At ff, 1.32 V and -40 C with slow passives, the crossings run found 94 % of iref
+still flowing through the start device after settling. The detector's sink (an NMOS
+of 0.15/4 um) drew more than a tenth-size copy of the core current, so the kick never
+ended. The copy is now a fifth of the core current and the sink is 0.15/5 um, and
+bias_release reads below 0.01 % at every crossing.
+
+Final gain in time above the .sp gain
+-------------------------------------
+
+At fast_cold the wake bench's final S21 was 16.32 dB against 15.67 dB from the sp
+bench. The same deck run by hand with the tone 10 dB lower read 15.71 dB, and its
+supply power fell from 8.79 to 8.22 mW, so the difference was the LNA's rectified
+current at -30 dBm. The wake tone is now -40 dBm, and the final gain in time agrees
+with .sp within 0.05 dB at tt, slow_cold and fast_cold.
 
 Bias held on in power-down
 --------------------------
@@ -70,14 +100,13 @@ used to stop with an index error.
 Transmit to receive at slow_cold
 --------------------------------
 
-`make wake-from-transmit` runs the wake_from_transmit bench at slow_cold. The run on
-the schematic with the bias foot in place was refused ("final S21 -51.4 dB is a loss:
-the amplifier has not woken"), for the same reason as the wake from sleep (R5 of the
-review table). At tt the same bench reads 32.1 ns and 14.21 dB, against 28.8 ns from
-sleep. From TRANSMIT the receive outputs are not started asynchronously, so bias_en
-and pchg rise only when the state machine enters PRECHARGE and the precharge lasts
-two clock cycles (8 ns) instead of about 20 ns. The bases are then 3.1 mV (LNA) and
-5.9 mV (gain stage) from final 1 ns after release, against the 3 mV aim.
+`make wake-from-transmit` runs the wake_from_transmit bench at slow_cold. With the
+start-up of the bias redesigned it wakes in 34.4 ns, with a final S21 of 13.12 dB.
+From TRANSMIT the receive outputs are not started asynchronously, so bias_en and pchg
+rise only when the state machine enters PRECHARGE, and the precharge lasts two clock
+cycles (8 ns) instead of about 20 ns. The bases are then 8.6 mV (LNA) and 17.8 mV
+(gain stage) from final 1 ns after release, against the 3 mV aim, and S21 settles on
+the bases' time constants. The wake budget of 40 ns is still met.
 
 Clock gate in power-down
 ------------------------

@@ -172,46 +172,64 @@ First landing
      - Fix
      - Covered by
    * - R1
-     - S11 at 8 GHz. The match is centred near 15 GHz, so the band edge reads
+     - S11 at 8 GHz. The match was centred near 15 GHz, so the band edge read
        -8.3 dB at tt with little left for the drawn core.
      - medium
-     - Not yet taken. Lb, Cin, Cf and Rf are to be moved together toward 10 GHz.
-     - The sp bench at every corner (-8.28 dB at tt).
+     - The base coil was raised from 0.4 nH to 0.7 nH, which centres the match near
+       11 GHz and leaves the pad and wiring of the drawn core room to pull it lower.
+       Cin, Cf and Rf were left as they were, because a sweep of the coil alone reached
+       the aim and improved the noise figure (3.87 to 3.75 dB at tt, 4.93 to 4.74 dB at
+       slow_hot). 0.8 nH centred it on 10 GHz but left -8 dB at 15 GHz.
+     - The sp bench at every corner: -12.7 to -13.0 dB over 8 to 12 GHz on the
+       schematic.
    * - R2
      - iso at every corner. The transmit state had no operating point, with NaN in
        npn13G2's thermal limiting.
      - high
      - In power-down the bias mirror outputs floated on leakage (ib_lna near 0.45 V,
        ib_fast near vdd). NMOS pull-downs now hold ib_lna, ib_gain and ib_fast at vss
-       when en is low. At fast_cold the first plain Newton step still failed, so
-       every bench starts its operating point with gmin stepping (noopiter).
-     - iso at every corner: 28.9 dB at slow_hot to 31.8 dB at fast_cold.
+       when en is low, so every HBT base is held by the circuit. At fast_cold the first
+       plain Newton step still failed, so every bench starts its operating point with
+       gmin stepping (noopiter). Self-heating stays on in every device.
+     - iso, sleep and wake at every corner, with the same options as every bench.
    * - R3
      - bias_startup judged only the supply ramp, so a bias that starts from the ramp
        but not from an enable step passed.
      - medium
      - iref_ua is the lower of the ramp current and the current 20 ns after en rises.
+       The bench also prints t_step_ns, the time from en to 90 % of iref.
      - The startup bench at -40 C and 85 C at every corner.
    * - R4
-     - See S3.
+     - Wake at slow_cold with Cf multiplied by the LNA's gain (S3).
      - medium
      - See S3.
-     - See S3.
+     - The wake bench at slow_cold: the LNA and gain-stage bases are -0.55 mV and
+       +2.28 mV from final 1 ns after release, and S21 enters its 1 dB band 21.1 ns
+       after the request.
    * - R5
-     - wake at slow_cold. After en rises the kick leaves the gate line short of its
-       operating level and the start-up path adds nothing, so the bias crawls.
+     - wake at slow_cold. After en rose the kick left the gate line short of its
+       operating level and the start-up path never conducted, so the bias crawled and
+       the macro did not wake.
      - high
-     - Not yet taken. The start-up is to be redesigned so that the loop reaches its
-       operating point within the wake budget at every corner.
-     - The startup bench reads 1.29 uA 20 ns after en at tt and -40 C, and 0.30 uA
-       at slow_cold. The row bias_startup is pending.
+     - The start-up pulls the gate line down until a fifth-size copy of the core
+       current outruns a weak NMOS sink, so the core's own current ends the kick, and a
+       follower lifts the sense node toward its operating level at the same time.
+     - startup at every corner: iref reaches 90 % 0.5 to 5.5 ns after en, and the
+       start-up current after settling is below 0.01 % of iref. wake at slow_cold:
+       21.1 ns.
    * - R6
-     - Wake tail. At precharge release the bias gate line steps and the LNA current
-       creeps up by 7 % at tt over about 20 ns.
+     - Wake tail. After precharge release the LNA current crept up by 7 % at tt and
+       16 % at fast_cold, and the final S21 in time was 0.65 dB above the .sp gain at
+       fast_cold.
      - medium
-     - Not yet taken.
-     - The wake bench runs to 150 ns after the request, so its last 5 ns are flat
-       at every corner that wakes. t_ib_lna_ns is still 10 to 15 ns after release.
+     - The creep was the bias loop recovering slowly from the gate line's step at
+       release. With the loop compensated (R8) the LNA current is within 2 % 2.5 ns
+       after release. The 0.65 dB was gain expansion at -30 dBm: the same run at
+       -40 dBm read 15.71 dB against 15.67 dB from .sp, so the wake tone is now
+       -40 dBm.
+     - wake at every corner. At tt, slow_cold and fast_cold the final S21 in time is
+       within 0.05 dB of the .sp gain, and t_ib_lna_ns is 21.1 to 22.6 ns against a
+       release at 20.1 to 20.2 ns.
    * - R7
      - sleep_current at ss and 85 C, and the wake operating point in mismatch. The
        bias core has a second stable state with en low: xndrive overpowers the gate
@@ -220,14 +238,76 @@ First landing
      - high
      - An NMOS foot under xndrive, gated by en, breaks the loop in power-down, so
        the off state is the only one.
-     - sleep at every corner (1.01 uA at slow_cold, 85 C), and wake in the six tt
-       mismatch samples, which now all find their operating point.
+     - sleep at every corner, and wake in the six tt mismatch samples, which all
+       find their operating point.
+   * - R8
+     - The constant-gm loop had 2 to 5 degrees of phase margin (loop bench, Tian
+       probe between sense and drive), with a 20 kohm zero resistor that left the
+       sense node's gain high up to the gate line's pole.
+     - high
+     - The zero network is now 2 kohm and 0.5 pF. The loop is closed outside the cell
+       (ports sense and drive) so that a bench can break it.
+     - The loop bench at every corner, at -40 C and 85 C (own row bias_loop_margin,
+       at least 45 degrees): 59 to 70 degrees.
+   * - R9
+     - Crossing ff, 1.32 V, -40 C with slow passives: the start-up never let go
+       (94 % of iref through the start device), because the detector's sink beat a
+       tenth-size copy of the core current.
+     - high
+     - The copy is now a fifth of the core current and the sink is half as strong.
+     - The crossings configuration (bias_release) and startup at every corner.
 
-Layout and model
-----------------
+Drawn core
+----------
 
-The findings on the plan for the drawn core and the model (extraction of the isolbox
-blocks, the blocks drawn as their own cells, probes of inner nets as ports, pinned
-packages in CI, and a circuit fault that moves a figure of the model) bear on parts
-that are not built yet. They are on the pending list with those parts. The Python
-packages are already installed at pinned versions by .ci/run.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - pex of the switch and gain stage. Magic can't extract isolbox.
+     - high
+     - layout/extract.py builds their netlists from the kit's KLayout LVS devices
+       and Magic's wiring capacitance on the same GDS, and is named as their
+       `extracted`. The kit's deck leaves an isolbox's n-well terminal unconnected,
+       so the script joins it to the n-well tap drawn on the ring.
+     - tests/test_extract.py and pex of each cell.
+   * - G2
+     - The model's block runs need each block as a listed cell.
+     - high
+     - trx_switch, lna and gain_stage are drawn as their own cells and listed in the
+       models configuration with their layouts. komet_rx_core places them and is
+       signed off alone in its analog configuration.
+     - The model bench is not built yet.
+   * - G3
+     - Probes into a block nested in komet_rx find no vector once it is extracted.
+     - high
+     - The LNA and gain-stage bases are ports of their blocks and of the core
+       (lna_base, gain_base), probed at the komet_rx level.
+     - wake at every corner with the LNA extracted.
+   * - G4
+     - CI in a clean clone lacks scikit-rf, gdstk and pytest.
+     - medium
+     - .ci/run installs pinned versions into the interpreter that runs the benches and
+       the layout script.
+     - .ci/run on a clean clone with an empty HOME.
+   * - G5
+     - A circuit fault must move a figure of the model.
+     - medium
+     - Not taken yet, the model is not built.
+     - Pending.
+   * - T1
+     - LVS of trx_switch, gain_stage and komet_rx_core. signoff 1.6c refuses a
+       schematic that holds isolbox ("neither a defined subcircuit nor a device of
+       the kit"), and the kit's KLayout deck never connects an isolbox's n-well
+       terminal.
+     - high
+     - None in the design. The rows stay pending with reasons starting "tool:".
+       layout/extract.py's netlist, which signoff's pex compares with the schematic,
+       stands in as the smallest own check.
+     - pex of each cell.

@@ -21,6 +21,9 @@ def main(argv):
     python = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [python, python + "/pycell4klayout-api/source/python"]
     import klayout.db as db
+    import klayout.tl
+    # the rf PCells log through pya.Logger, which lives in klayout.tl
+    db.Logger = klayout.tl.Logger
     sys.modules["pya"] = db
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
