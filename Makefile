@@ -2,9 +2,14 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff wake-from-transmit clean
+BLOCKS := trx_switch lna gain_stage
+GDS := $(BLOCKS:%=build/gds/%.gds)
+# magic can't extract isolbox, so these two cells are extracted by the project's own script
+EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice
 
-all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp
+.PHONY: all test pytest signoff wake-from-transmit crossings clean
+
+all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp $(GDS) $(EXTRACTED)
 
 # sequencer for the wake-up transient (d_cosim runs it in Icarus)
 build/cosim/komet_rx_seq: rtl/komet_rx_seq.sv
@@ -19,6 +24,16 @@ build/seq/komet_rx_seq.netlist.v: rtl/komet_rx_seq.sv flow/synth.tcl
 build/seq/komet_rx_seq.sp: build/seq/komet_rx_seq.netlist.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(KIT_CELLS) $@
 
+# drawn blocks, one cell each, from the kit's pcells
+build/gds/%.gds: layout/%.py layout/devices.py layout/pcell.py
+	python3 layout/$*.py $@
+
+build/gds/gain_stage.gds: layout/lna.py
+
+build/extracted/%.spice: build/gds/%.gds circuits/%.sp layout/extract.py
+	mkdir -p $(@D)
+	python3 layout/extract.py $* $< circuits/$*.sp $@
+
 test: all pytest signoff
 
 pytest:
@@ -30,6 +45,11 @@ signoff: all
 # transmit to receive at slow_cold, outside CI, recorded in doc/design_notes.rst
 wake-from-transmit: all
 	signoff sim signoff/komet_rx.toml wake_from_transmit --corner slow_cold --samples 0 --out build/wake_from_transmit
+
+# each block's short bench at the crossings of process, supply, temperature and passives,
+# outside CI, recorded in doc/crossings.rst
+crossings: all
+	signoff run signoff/komet_rx_crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+.subckt capacitors top bottom plate vss
+xmim top bottom cap_cmim w=10u l=10u
+.ends capacitors
