@@ -3,9 +3,9 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := trx_switch lna gain_stage
-GDS := $(BLOCKS:%=build/gds/%.gds)
-# magic can't extract isolbox, so these two cells are extracted by the project's own script
-EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice
+GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/komet_rx_core.gds
+# magic can't extract isolbox, so these cells are extracted by the project's own script
+EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice build/extracted/komet_rx_core.spice
 
 .PHONY: all test pytest signoff wake-from-transmit crossings clean
 
@@ -30,6 +30,9 @@ build/gds/%.gds: layout/%.py layout/devices.py layout/pcell.py
 
 build/gds/gain_stage.gds: layout/lna.py
 
+build/gds/komet_rx_core.gds: layout/komet_rx_core.py $(BLOCKS:%=layout/%.py) layout/devices.py layout/pcell.py
+	python3 layout/komet_rx_core.py $(@D)
+
 build/extracted/%.spice: build/gds/%.gds circuits/%.sp layout/extract.py
 	mkdir -p $(@D)
 	python3 layout/extract.py $* $< circuits/$*.sp $@
@@ -50,6 +53,10 @@ wake-from-transmit: all
 # outside CI, recorded in doc/crossings.rst
 crossings: all
 	signoff run signoff/komet_rx_crossings.toml | tee build/crossings.log
+
+# picture of the drawn core for the datasheet, committed
+doc/komet_rx_core.png: build/gds/komet_rx_core.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< $@
 
 clean:
 	rm -rf build

@@ -26,6 +26,8 @@ xb_tx tx_on lo vdd 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 
+.csparam Rbase=50
+
 .control
 op
 sp lin 400 0.1e9 40e9

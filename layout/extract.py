@@ -300,15 +300,21 @@ def main(argv):
     folder = (out.parent / f"{out.stem}.work").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # devices and nets from the kit's deck
-    netlist, database = run_deck(gds.resolve(), cell, schematic.resolve(), folder / "deck")
+    # devices and nets from the kit's deck, on a flat copy that keeps only the top cell's
+    # labels, because a block's own port labels would give its nets two names
+    layout, top = flat_layout(gds, cell)
+    flat = folder / f"{cell}.flat.gds"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(top.cell_index())
+    layout.write(str(flat), options)
+    netlist, database = run_deck(flat, cell, schematic.resolve(), folder / "deck")
     devices = read_deck_netlist(netlist, cell)
     lvs = db.LayoutVsSchematic()
     lvs.read(str(database))
     circuit = lvs.netlist().circuit_by_name(cell)
     if circuit is None:
         fail(f"{database} holds no circuit {cell}")
-    layout, top = flat_layout(gds, cell)
     layers = match_layers(lvs, layout, top, [*METALS, NWELL])
     if not any(pair in layers for pair in METALS):
         fail(f"no metal of {gds} was found among the deck's layers")
