@@ -25,14 +25,14 @@ xrx_series_rn1 vdd rx_series_nwell1 vss rppd w=0.5u l=40u ; floating n-well puts
 xrx_series_rn2 vdd rx_series_nwell2 vss rppd w=0.5u l=40u
 
 * receive shunt, two high
-xrx_shunt1 rx rx_shunt_gate1 rx_shunt_mid rx_shunt_body1 sg13_lv_nmos w=70u l=0.13u ng=7 rfmode=1 ; 18 ohm on, sets isolation against the series off cap
-xrx_shunt2 rx_shunt_mid rx_shunt_gate2 vss rx_shunt_body2 sg13_lv_nmos w=70u l=0.13u ng=7 rfmode=1
+xrx_shunt1 rx rx_shunt_gate1 rx_shunt_mid rx_shunt_body1 sg13_lv_nmos w=140u l=0.13u ng=14 rfmode=1 ; 9 ohm on, sets isolation against the series off cap and its finger wiring
+xrx_shunt2 rx_shunt_mid rx_shunt_gate2 vss rx_shunt_body2 sg13_lv_nmos w=140u l=0.13u ng=14 rfmode=1
 xrx_shunt_rg1 rx_off rx_shunt_gate1 vss rppd w=0.5u l=40u
 xrx_shunt_rg2 rx_off rx_shunt_gate2 vss rppd w=0.5u l=40u
 xrx_shunt_rb1 rx_shunt_body1 vss vss rppd w=0.5u l=40u
 xrx_shunt_rb2 rx_shunt_body2 vss vss rppd w=0.5u l=40u
-xrx_shunt_well1 rx_shunt_body1 rx_shunt_nwell1 vss isolbox w=9.94u l=15.78u
-xrx_shunt_well2 rx_shunt_body2 rx_shunt_nwell2 vss isolbox w=9.94u l=15.78u
+xrx_shunt_well1 rx_shunt_body1 rx_shunt_nwell1 vss isolbox w=13.58u l=15.78u
+xrx_shunt_well2 rx_shunt_body2 rx_shunt_nwell2 vss isolbox w=13.58u l=15.78u
 xrx_shunt_rn1 vdd rx_shunt_nwell1 vss rppd w=0.5u l=40u
 xrx_shunt_rn2 vdd rx_shunt_nwell2 vss rppd w=0.5u l=40u
 

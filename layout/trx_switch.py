@@ -8,7 +8,7 @@ from devices import device, label, place, rect, write  # noqa: E402
 
 # switches in row order: name, total width, fingers, gate bus, gate resistor length
 RX_ROW = [("rx_series1", 250, 25, "on", 10), ("rx_series2", 250, 25, "on", 10),
-          ("rx_shunt1", 70, 7, "off", 40), ("rx_shunt2", 70, 7, "off", 40)]
+          ("rx_shunt1", 140, 14, "off", 40), ("rx_shunt2", 140, 14, "off", 40)]
 TX_ROW = [("tx_series1", 80, 8, "on", 40), ("tx_series2", 80, 8, "on", 40), ("tx_series3", 80, 8, "on", 40),
           ("tx_shunt1", 60, 6, "off", 40), ("tx_shunt2", 60, 6, "off", 40), ("tx_shunt3", 60, 6, "off", 40)]
 
@@ -158,18 +158,19 @@ def switch_row(cell, units, nodes, side):
             via(cell, "Metal1", "Metal2", centre, near)
             riser(centre, end, "vss")
 
-    # source stripes combed out to the left spine, drain stripes to the right, all doubled on Metal3
+    # Source stripes are combed out to the left spine and drain stripes to the right, on the
+    # pcell's own Metal2 only. Stripes doubled on Metal3 put 109 fF across each receive series
+    # device, which cost 10 dB of isolation in the transmit state.
     for index, switch in enumerate(switches):
         x, source, drain = switch["x"], spines[index][2], spines[index + 1][0]
         for stripe in range(round((switch["height"] - 2.6) / 0.52) + 1):
             y = switch["y"] + 1.3 + 0.52 * stripe
             if stripe % 2 == 0:
-                comb, finger = (source, x + 0.95), (source, x + 11.09)
+                comb, link = (source, x + 0.95), (x + 0.95, x + 1.19)
             else:
-                comb, finger = (x + 11.33, drain), (x + 1.19, drain)
-            cuts(cell, "Via2", finger[0], y, finger[1], y + 0.2)
+                comb, link = (x + 11.33, drain), (x + 11.09, x + 11.33)
+            rect(cell, "Metal2", link[0], y, link[1], y + 0.2)
             rect(cell, "Metal2", comb[0], y - 0.25, comb[1], y + 0.45)
-            rect(cell, "Metal3", comb[0], y - 0.25, comb[1], y + 0.45)
     return spines, bus
 
 
