@@ -12,7 +12,7 @@ schematic, with every block simulated from its SPICE netlist, from
    make crossings
 
 which runs ``signoff run signoff/komet_rx_crossings.toml`` (signoff 1.6c, 45 s on
-8 cores).
+8 cores). The table is from that run inside .ci/run on a clean clone.
 
 Corners
 -------
@@ -64,27 +64,27 @@ Results
      - Status
    * - Chain S11, 8 to 12 GHz
      - at most -7 dB
-     - -13.06 dB
+     - -12.70 dB
      - ss_fast_passives
      - met
    * - Chain S21 at 10 GHz
      - at least 10 dB
-     - 12.75 dB
+     - 12.73 dB
      - ss_fast_passives
      - met
    * - Chain noise figure at 10 GHz
      - at most 6 dB
-     - 4.88 dB
+     - 4.92 dB
      - ss_fast_passives
      - met
    * - Receive arm loss at 10 GHz
      - at most 1.2 dB
-     - 1.41 dB
+     - 1.48 dB
      - ss_fast_passives
      - missed
    * - Switch isolation, transmit state
      - at least 20 dB
-     - 33.4 dB
+     - 37.8 dB
      - ss_fast_passives
      - met
    * - LNA gain into the gain stage
@@ -153,12 +153,14 @@ Misses kept as listed rows
 Five block budgets are missed, and each stands in signoff/pending. None of them stops
 the chain from meeting the specification's limits at the same crossing.
 
-* The receive arm loses 1.41 dB at ss_fast_passives. Slow MOS at 85 C and 1.08 V
-  raise the on-resistance of the two series devices. A wider arm would load the
-  antenna with more off capacitance in transmit, and the chain's S21 is 12.75 dB there.
+* The receive arm loses 1.48 dB at ss_fast_passives. Slow MOS at 85 C and 1.08 V
+  raise the on-resistance of the two series devices, and the receive shunt, widened
+  to 140 um for isolation after extraction, adds off capacitance at rx. A wider series
+  arm would load the antenna with more off capacitance in transmit, and the chain's
+  S21 is 12.73 dB there.
 * The gain stage gives 3.59 dB and 7.04 dB of noise figure at ss_fast_passives,
   because its load resistor reads low with fast passives while the HBT is slow and hot.
-  The chain's noise figure is 4.88 dB there against 6 dB.
+  The chain's noise figure is 4.92 dB there against 6 dB.
 * The bias mirrors settle in 5.19 ns at ss_fast_passives against 5 ns, and the LNA
   replica node in 4.36 ns at ss_cold_low against 3 ns. Both are inside the precharge
   window of about 20 ns, and the wake bench at slow_cold (the same process, supply and

@@ -2,9 +2,9 @@ Design notes
 ============
 
 Each failure met while designing the macro is kept here with its cause and its fix.
-Every figure is from the schematic. Each comes from a `signoff sim` run of the bench
-named beside it, at the corner named, unless it is said to come from a scratch deck
-that is not kept in the project.
+Figures are from the schematic unless they are said to be extracted. Each comes from a
+`signoff sim` run of the bench named beside it, at the corner named, unless it is said
+to come from a scratch deck that is not kept in the project.
 
 Bias loop ringing after enable
 ------------------------------
@@ -72,6 +72,18 @@ bench. The same deck run by hand with the tone 10 dB lower read 15.71 dB, and it
 supply power fell from 8.79 to 8.22 mW, so the difference was the LNA's rectified
 current at -30 dBm. The wake tone is now -40 dBm, and the final gain in time agrees
 with .sp within 0.05 dB at tt, slow_cold and fast_cold.
+
+Isolation lost in the drawn switch
+----------------------------------
+
+With the switch extracted, the iso bench read 18.9 dB at slow_hot against 28.9 dB on the
+schematic. The extraction put 109 fF between each receive series device's source and
+drain, because the layout doubled the PCell's source and drain stripes on Metal3 and the
+stripes of the two nets run side by side at 0.52 um pitch. In the transmit state that
+capacitance bypasses the off series devices. The stripes now stay on the PCell's own
+Metal2 (75 fF), which gave 20.6 dB, and the receive shunt was widened from 70 um to
+140 um (9 ohm on each device). The iso bench then reads 24.0 dB at slow_hot, extracted,
+and S21 on the schematic moved by 0.01 dB.
 
 Bias held on in power-down
 --------------------------

@@ -1,0 +1,160 @@
+Drawn core
+==========
+
+The switch, LNA and gain stage are drawn as three cells by short gdstk scripts in
+layout/, and komet_rx_core places and wires them. Every device is a kit PCell,
+generated one size at a time in KLayout (layout/pcell.py) and placed with straight
+metal. `make` writes the GDS to build/gds/. The picture is made by
+doc/plot_layout.py from that GDS.
+
+.. image:: komet_rx_core.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - trx_switch
+     - 133.2 x 178.5 um
+     - 23767 um2
+   * - lna
+     - 139.5 x 36.0 um
+     - 5025 um2
+   * - gain_stage
+     - 117.2 x 44.5 um
+     - 5217 um2
+   * - komet_rx_core
+     - 284.3 x 178.5 um
+     - 50734 um2
+
+Floorplan
+---------
+
+The switch fills the west half, with ant on the west edge, tx on the north edge and rx
+on the south edge. Its receive and transmit rows face each other across a row of
+substrate ties, and every device sits in its own isolbox with its gate, body and n-well
+resistors in a column beside it. Each ring is tied by an ntap1 just outside the isolbox
+marker, because the kit's LVS deck reads no well tap under it. The series and shunt
+devices are the kit's rfnmos, whose source and drain stripes are combed out to spines
+on Metal2 only.
+
+A channel of vdd and vss straps on Metal5 separates the switch from the amplifiers. The
+LNA lies along the south edge, its eight main HBTs in two rows with the four mirror
+references at the centre, Cin on the west end (b1) and Cf on the east end. The gain stage
+stands above it, turned so that its input faces the LNA's o1, with its four main HBTs
+interdigitated with their two replicas (q1 qref1 q2 q3 qref2 q4) and the cascode beside
+its reference MOS, each in its own isolbox. o1 joins the two on TopMetal2. The coil pins
+(rx, b1, e1, d2) and the RF ports are on TopMetal2 at the edges, and every port and
+probed net is labelled on its metal.
+
+Extraction
+----------
+
+Magic can't extract isolbox, so trx_switch, gain_stage and komet_rx_core are extracted
+by layout/extract.py. It takes the devices from the kit's KLayout LVS deck on a flat copy
+of the cell, joins each isolbox's n-well terminal to the n-well drawn over its ring, and
+adds each net's wiring capacitance from Magic's capacitance-only extraction of the same
+GDS, to vss and between nets. Its netlist says so in its first line. It leaves out wire
+resistance, and the capacitance of nets that have no metal. The lna has no isolbox and is
+extracted by Magic through signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wiring capacitance kept
+     - Magic's
+   * - trx_switch
+     - 766 fF
+     - 985 fF
+   * - gain_stage
+     - 132 fF
+     - 139 fF
+   * - komet_rx_core
+     - 1132 fF
+     - 1369 fF
+   * - lna
+     - Magic's own, 159 fF
+     -
+
+LVS of the cells that hold isolbox can't run in signoff 1.6c, which refuses isolbox in a
+schematic. The pex check, which matches the project's extraction against the schematic,
+passes for all three. With the receive shunt's ground strap dropped
+(tests/faults/layout_shunt_strap.patch), pex refuses the extraction because rx_shunt2's
+source is on a net of its own, but signoff counts that as an error, not as a catch, so
+the fault stays on the pending list.
+
+What the extraction changed
+---------------------------
+
+Both columns are whole `signoff run` results of the same commit on a clean clone, with
+signoff 1.6c. The extracted column is signoff/komet_rx.toml inside .ci/run, with
+trx_switch, lna and gain_stage extracted. The schematic column is the same configuration
+with the three blocks' layout entries removed, so that they are simulated from their
+schematics, which carry no estimated wire loads once drawn (the nets between the blocks
+keep theirs in both). Each figure is the worst over the five corners, or over the
+samples for the mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - S11, 8 to 12 GHz
+     - at most -7 dB
+     - -12.92 dB (fast_hot)
+     - -9.93 dB (fast_hot)
+   * - S21 at 10 GHz
+     - at least 10 dB
+     - 12.11 dB (slow_hot)
+     - 10.91 dB (slow_hot)
+   * - S21 over mismatch
+     - at least 10 dB
+     - 13.77 dB
+     - 11.44 dB
+   * - mu, 0.1 to 40 GHz
+     - at least 1
+     - 1.098 (slow_hot)
+     - 1.098 (slow_hot)
+   * - Noise figure at 10 GHz
+     - at most 6 dB
+     - 4.83 dB (slow_hot)
+     - 5.23 dB (slow_hot)
+   * - Isolation, transmit state
+     - at least 20 dB
+     - 32.2 dB (slow_hot)
+     - 24.0 dB (slow_hot)
+   * - Wake-up
+     - at most 40 ns
+     - 23.9 ns (fast_cold)
+     - 24.2 ns (fast_cold)
+   * - Wake-up over mismatch
+     - at most 40 ns
+     - 25.0 ns
+     - 26.2 ns
+   * - S21 in time, typical
+     - at least 10 dB
+     - 14.16 dB
+     - 13.00 dB
+   * - S21 in time
+     - at least 10 dB
+     - 12.07 dB (slow_hot)
+     - 10.88 dB (slow_hot)
+   * - Active power, typical
+     - at most 16 mW
+     - 8.65 mW
+     - 8.64 mW
+   * - Power-down current at 85 C
+     - below 10 uA
+     - 2.85 uA (fast_cold)
+     - 2.85 uA (fast_cold)
+
+The rows of the bias alone (bias_startup, startup_release, bias_loop_margin) do not
+change, because bias_gm is not drawn. The first extraction of the switch, with its
+source and drain stripes doubled on Metal3, put 109 fF across each receive series device
+and left 18.9 dB of isolation at slow_hot. The stripes are now on the PCell's Metal2
+only (75 fF), and the receive shunt is 140 um instead of 70 um, which costs 0.01 dB of
+S21 on the schematic.

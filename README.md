@@ -23,32 +23,34 @@ Every other element is a kit device.
 
 ## Results
 
-The table below is spec/table.md of a whole `signoff run` of signoff/komet_rx.toml on
-the schematic (estimated wire loads, no layout yet), at the five corners and in the
-mismatch samples. Rows that are not met stand in signoff/pending with their reason.
+The table below is spec/table.md of the whole `signoff run` of signoff/komet_rx.toml
+inside .ci/run on a clean clone (signoff 1.6c, last line SIGNOFF OPEN; the whole of
+.ci/run took 14 min 53 s on 8 cores). The switch, LNA and gain stage are simulated
+extracted from their drawn layouts (layout/), in every bench. The bias, fast-charge
+path, coils and kit buffers are schematics with estimated wire loads, and signoff's
+status column says "on the schematic" for that reason. Rows that are not met stand in
+signoff/pending with their reason. doc/layout.rst sets each row beside the same run on
+the schematic alone.
 
-The run was .ci/run on a clean clone of the commit before this table was added (the
-circuits and benches are the same), with signoff 1.6c. Its last line was SIGNOFF OPEN.
-Per corner, the wake-up time was 28.8 ns at tt, 28.1 ns at fast_cold, 26.7 ns at slow_hot
-and 25.6 ns at fast_hot. At slow_cold the bias does not restart, so the macro does not
-wake and the wake and function rows have no value there.
+Per corner, the wake-up time is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot,
+24.2 ns at fast_cold and 24.0 ns at fast_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11, worst from 8 to 12 GHz | at most -7 | -8.2539 | dB | slow_hot | -8.5054 | -8.2539 | met on the schematic |
-| S21 at 10 GHz, switch included | at least 10 | 11.948 | dB | slow_hot | 11.948 | 15.666 | met on the schematic |
-| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 | 13.603 | dB | tt sample 9 | 13.603 | 15.354 | met on the schematic |
+| S11, worst from 8 to 12 GHz | at most -7 | -9.9301 | dB | fast_hot | -10.23 | -9.9301 | met on the schematic |
+| S21 at 10 GHz, switch included | at least 10 | 10.915 | dB | slow_hot | 10.915 | 14.588 | met on the schematic |
+| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 | 11.437 | dB | tt sample 1 | 11.437 | 14.832 | met on the schematic |
 | Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0984 |  | slow_hot | 1.0984 | 1.1211 | met on the schematic |
-| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 | 4.9271 | dB | slow_hot | 2.9579 | 4.9271 | met on the schematic |
-| Noise figure at 10 GHz, stretch | at most 5 | 4.9271 | dB | slow_hot | 2.9579 | 4.9271 | met on the schematic (stretch) |
-| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 | 28.895 | dB | slow_hot | 28.895 | 31.838 | met on the schematic |
-| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 |  | ns |  |  |  | not measured |
-| Wake-up time over mismatch of the precharge replicas | at most 40 | 29.703 | ns | tt sample 2 | 22.192 | 29.703 | met on the schematic |
-| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 | 14.213 | dB | tt | 14.213 | 14.213 | met on the schematic |
-| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 |  | dB |  |  |  | not measured |
-| Active power, both supplies | at most 16 | 8.8886 | mW | tt | 8.8886 | 8.8886 | met on the schematic |
-| Power-down supply current at 85 C, both supplies | at most 10 | 2.7642 | uA | fast_cold temp=85 | 1.0118 | 2.7642 | met on the schematic |
-| Constant-gm reference current after a start from zero | at least 5 | 0.30355 | uA | slow_cold temp=-40 | 0.30355 | 132.72 | missed on the schematic |
+| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 | 5.2343 | dB | slow_hot | 3.1431 | 5.2343 | met on the schematic |
+| Noise figure at 10 GHz, stretch | at most 5 | 5.2343 | dB | slow_hot | 3.1431 | 5.2343 | missed on the schematic (stretch) |
+| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 | 23.998 | dB | slow_hot | 23.998 | 27.611 | met on the schematic |
+| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 | 24.212 | ns | fast_cold | 21.067 | 24.212 | met on the schematic |
+| Wake-up time over mismatch of the precharge replicas | at most 40 | 26.188 | ns | tt sample 6 | 21.035 | 26.188 | met on the schematic |
+| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 | 12.997 | dB | tt | 12.997 | 12.997 | met on the schematic |
+| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 | 10.879 | dB | slow_hot | 10.879 | 14.634 | met on the schematic |
+| Active power, both supplies | at most 16 | 8.6415 | mW | tt | 8.6415 | 8.6415 | met on the schematic |
+| Power-down supply current at 85 C, both supplies | at most 10 | 2.8464 | uA | fast_cold temp=85 | 1.0138 | 2.8464 | met on the schematic |
+| Constant-gm reference current after a start from zero | at least 5 | 77.432 | uA | slow_cold temp=-40 | 77.432 | 133.45 | met on the schematic |
 | Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | IIP3 at 10 GHz from the model, stretch | at least -10 |  | dBm |  |  |  | not measured (stretch) |
 | Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -56,7 +58,21 @@ wake and the wake and function rows have no value there.
 | Sequencer through the OpenROAD flow, routing violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Start-up device current after settling, as a share of iref | at most 1 | 0.0011294 | % | fast_cold temp=85 | 3.9153e-08 | 0.0011294 | met on the schematic |
+| Start-up device current after settling, as a share of iref | at most 1 | 0.0080941 | % | fast_cold temp=85 | 2.5033e-07 | 0.0080941 | met on the schematic |
+| Phase margin of the constant-gm loop, broken between sense and drive | at least 45 | 59.19 | deg | fast_cold temp=-40 | 59.19 | 69.96 | met on the schematic |
+
+The drawn core alone (signoff/komet_rx_core.toml, extracted core with its coils, bias
+and fast-charge path, pad and ESD pair) gives:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 10 GHz through the extracted core, switch included | at least 10 | 10.957 | dB | slow_hot | 10.957 | 14.578 | met |
+| Area of the drawn core | no limit | 50734 | um2 | the bounding box of komet_rx_core | 50734 | 50734 | measured (stretch) |
+
+DRC of the core is clean. Its LVS can't run in signoff 1.6c, which refuses the kit's
+isolbox in a schematic, so that row is pending with a reason starting "tool:" and the
+pex match of the project's own extraction stands in. The crossings of process, supply,
+temperature and passives are in doc/crossings.rst.
 
 ## Set-up
 
@@ -65,11 +81,14 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make` builds the sequencer for the wake-up transient (Icarus) and the synthesised
-sequencer on the kit's cell netlists (Yosys). `make test` runs pytest on the project's
+`make` builds the sequencer for the wake-up transient (Icarus), the synthesised
+sequencer on the kit's cell netlists (Yosys), the GDS of the three blocks and of the
+core (gdstk, with the kit's PCells generated in KLayout), and the extracted netlists of
+the cells that hold isolbox (layout/extract.py, the kit's KLayout LVS deck and Magic). `make test` runs pytest on the project's
 own measurements, then `signoff run` on each configuration in signoff/. The tools must
 be on the path: `signoff` (the project's sign-off command), ngspice 45 with the kit's
-OSDI models and d_cosim, Icarus Verilog, and Yosys with read_slang. The kit is found
+OSDI models and d_cosim, Icarus Verilog, Yosys with read_slang, Magic and KLayout.
+PYTHON_EXE must name a Python with the klayout module. The kit is found
 under PDK_ROOT (default /opt/pdk). .ci/run installs the Python packages and calls
 `make test`.
 
@@ -80,10 +99,11 @@ everything that failed is on the pending list.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, coil and the analog top komet_rx |
+| circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, coil, the drawn core komet_rx_core and the analog top komet_rx |
 | rtl/ | the sequencer, komet_rx_seq.sv |
-| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup), block decks in blocks/, post scripts in post/ |
+| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), block decks in blocks/, post scripts in post/ |
+| layout/ | gdstk drawings of trx_switch, lna, gain_stage and komet_rx_core, the PCell generator and the extraction of isolbox cells |
 | flow/, scripts/ | synthesis of the sequencer and its conversion to a SPICE netlist of kit cells |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the configurations (komet_rx, the drawn core komet_rx_core, the crossings), the locked limits and the pending list |
 | tests/ | pytest for the measurements, with cases/ and faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossings, the drawn core |
