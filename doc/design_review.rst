@@ -6,9 +6,9 @@ cases through it at the worst corner. The first landing on transistors was then 
 the five corners and reviewed again, together with the plan for corners, layout and
 model. Every fault that could be shown is listed below with its failing case, its
 severity, the fix taken (or the reason for none) and the run or test that covers it.
-Every figure is from the schematic. Figures over the corners and the mismatch samples
-come from the whole sign-off run named under Results in the README (.ci/run on a clean
-clone, signoff 1.6c, ending SIGNOFF OPEN). Block figures come from `signoff sim` runs of
+Figures are from the schematic unless they are said to be extracted. Figures over the
+corners and the mismatch samples come from the whole sign-off run named under Results in
+the README (.ci/run on a clean clone, signoff 1.6c, ending SIGNOFF OPEN). Block figures come from `signoff sim` runs of
 the bench named in the row, at the corner named.
 
 Plan
@@ -181,7 +181,8 @@ First landing
        the aim and improved the noise figure (3.87 to 3.75 dB at tt, 4.93 to 4.74 dB at
        slow_hot). 0.8 nH centred it on 10 GHz but left -8 dB at 15 GHz.
      - The sp bench at every corner: -12.7 to -13.0 dB over 8 to 12 GHz on the
-       schematic.
+       schematic, and -9.9 dB worst (fast_hot) with the three blocks extracted in the
+       whole run of .ci/run.
    * - R2
      - iso at every corner. The transmit state had no operating point, with NaN in
        npn13G2's thermal limiting.
@@ -203,9 +204,9 @@ First landing
      - Wake at slow_cold with Cf multiplied by the LNA's gain (S3).
      - medium
      - See S3.
-     - The wake bench at slow_cold: the LNA and gain-stage bases are -0.55 mV and
-       +2.28 mV from final 1 ns after release, and S21 enters its 1 dB band 21.1 ns
-       after the request.
+     - The wake bench at slow_cold, blocks extracted, in the whole run of .ci/run:
+       the LNA and gain-stage bases are -0.54 mV and +2.01 mV from final 1 ns after
+       release, and S21 enters its 1 dB band 21.1 ns after the request.
    * - R5
      - wake at slow_cold. After en rose the kick left the gate line short of its
        operating level and the start-up path never conducted, so the bias crawled and
@@ -227,9 +228,10 @@ First landing
        after release. The 0.65 dB was gain expansion at -30 dBm: the same run at
        -40 dBm read 15.71 dB against 15.67 dB from .sp, so the wake tone is now
        -40 dBm.
-     - wake at every corner. At tt, slow_cold and fast_cold the final S21 in time is
-       within 0.05 dB of the .sp gain, and t_ib_lna_ns is 21.1 to 22.6 ns against a
-       release at 20.1 to 20.2 ns.
+     - wake at every corner. In the whole run of .ci/run, with the blocks extracted,
+       the final S21 in time is within 0.05 dB of the sp bench's at each of the five
+       corners, and t_ib_lna_ns is 21.1 to 22.7 ns against a release at 20.1 to
+       20.2 ns.
    * - R7
      - sleep_current at ss and 85 C, and the wake operating point in mismatch. The
        bias core has a second stable state with en low: xndrive overpowers the gate
@@ -289,7 +291,7 @@ Drawn core
      - high
      - The LNA and gain-stage bases are ports of their blocks and of the core
        (lna_base, gain_base), probed at the komet_rx level.
-     - wake at every corner with the LNA extracted.
+     - wake at every corner with the three blocks extracted.
    * - G4
      - CI in a clean clone lacks scikit-rf, gdstk and pytest.
      - medium
