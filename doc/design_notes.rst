@@ -45,6 +45,13 @@ copy of the core current outruns a weak sink, and a follower lifts the sense nod
 the same time. The startup bench then reads 75 uA at slow_cold and -40 C 20 ns after
 en, with 90 % reached 3.4 ns after the step.
 
+The planted emitter-ratio fault (seven of the eight core devices moved to the sense
+branch) no longer fails bias_startup with this start-up. The core then has no operating
+point away from zero, so the start device keeps pulling the gate line, and the startup
+bench reads 18 to 81 uA of iref with 91 to 122 % of it flowing through the start device.
+The fault is now listed against startup_release (at most 1 %), which it fails at every
+corner, checked on a patched copy at tt, slow_cold and fast_hot.
+
 Bias loop with no phase margin
 ------------------------------
 

@@ -199,7 +199,8 @@ First landing
      - medium
      - iref_ua is the lower of the ramp current and the current 20 ns after en rises.
        The bench also prints t_step_ns, the time from en to 90 % of iref.
-     - The startup bench at -40 C and 85 C at every corner.
+     - The startup bench at -40 C and 85 C at every corner. The emitter-ratio fault
+       is now caught by startup_release, not by bias_startup (see the design notes).
    * - R4
      - Wake at slow_cold with Cf multiplied by the LNA's gain (S3).
      - medium
