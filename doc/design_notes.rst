@@ -120,11 +120,14 @@ Transmit to receive at slow_cold
 --------------------------------
 
 `make wake-from-transmit` runs the wake_from_transmit bench at slow_cold. With the
-start-up of the bias redesigned it wakes in 34.4 ns, with a final S21 of 13.12 dB.
+start-up of the bias redesigned it wakes in 34.4 ns on the schematic (final S21
+13.12 dB), and in 34.9 ns with the switch, LNA and gain stage extracted (final S21
+11.80 dB).
 From TRANSMIT the receive outputs are not started asynchronously, so bias_en and pchg
 rise only when the state machine enters PRECHARGE, and the precharge lasts two clock
-cycles (8 ns) instead of about 20 ns. The bases are then 8.6 mV (LNA) and 17.8 mV
-(gain stage) from final 1 ns after release, against the 3 mV aim, and S21 settles on
+cycles (8 ns) instead of about 20 ns. The bases are then 8.9 mV (LNA) and 19.7 mV
+(gain stage) from final 1 ns after release in the extracted run, against the 3 mV aim,
+and S21 settles on
 the bases' time constants. The wake budget of 40 ns is still met.
 
 Clock gate in power-down
