@@ -50,7 +50,7 @@ wake-from-transmit: all
 	signoff sim signoff/komet_rx.toml wake_from_transmit --corner slow_cold --samples 0 --out build/wake_from_transmit
 
 # each block's short bench at the crossings of process, supply, temperature and passives,
-# outside CI, recorded in doc/crossings.rst
+# recorded in doc/crossings.rst; make signoff runs the same configuration
 crossings: all
 	signoff run signoff/komet_rx_crossings.toml | tee build/crossings.log
 

@@ -48,7 +48,7 @@ xpfast ib_fast gate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=80
 * outruns a weak sink, so the core's own current ends the kick at any corner. Ended by
 * vbase instead, it never conducted at ss and -40 C, where vbase rises well before iref.
 xpdetect detect gate vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
-xndetect detect en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; 1 to 7 uA, trips at 2 to 40 % of iref over the corners
+xndetect detect en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; weak enough to let go at ff, 1.32 V, -40 C with slow passives
 xndetectoff detect enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpkick1 kick_mid enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpkick2 kick detect kick_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1

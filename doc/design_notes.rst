@@ -83,14 +83,46 @@ with .sp within 0.05 dB at tt, slow_cold and fast_cold.
 Isolation lost in the drawn switch
 ----------------------------------
 
-With the switch extracted, the iso bench read 18.9 dB at slow_hot against 28.9 dB on the
-schematic. The extraction put 109 fF between each receive series device's source and
-drain, because the layout doubled the PCell's source and drain stripes on Metal3 and the
-stripes of the two nets run side by side at 0.52 um pitch. In the transmit state that
-capacitance bypasses the off series devices. The stripes now stay on the PCell's own
-Metal2 (75 fF), which gave 20.6 dB, and the receive shunt was widened from 70 um to
-140 um (9 ohm on each device). The iso bench then reads 24.0 dB at slow_hot, extracted,
-and S21 on the schematic moved by 0.01 dB.
+A whole `signoff run` of signoff/komet_rx.toml in the working tree, with the switch,
+LNA and gain stage extracted, read 18.9 dB of isolation at slow_hot, against 28.9 dB on
+the schematic in the previous landing's run. The extraction put 109 fF between each
+receive series device's source and drain, because the layout doubled the PCell's source
+and drain stripes on Metal3, and the stripes of the two nets run side by side at
+0.52 um pitch. In the transmit state that capacitance bypasses the off series devices.
+The stripes now stay on the PCell's own Metal2 (75 fF), and the iso bench then read
+20.6 dB at slow_hot, extracted. The receive shunt was widened from 70 um to 140 um
+(about 9 ohm on each device). With the switch as a schematic and the other two blocks
+extracted, that moved isolation at slow_hot from 26.6 to 30.2 dB and S21 from 11.52 to
+11.51 dB (sp and iso benches). The whole run of .ci/run on a3b7286 reads 24.0 dB at
+slow_hot, extracted.
+
+Isolbox in the drawing and its extraction
+-----------------------------------------
+
+Several faults turned up while the switch and gain stage were drawn, each on a scratch
+configuration of kind analog that checked one cell.
+
+* The kit's rfnmos PCell stopped inside the kit code on a missing pya.Logger, because
+  layout/pcell.py gave it klayout.db in place of pya, and left a device with active and
+  poly only. pcell.py now puts klayout.tl's Logger into the stand-in.
+* The isolbox sizes in the schematics (13 x 15.5 um for a 25-finger series device, 18 x
+  9 um for the cascode) were smaller than the device and its guard ring need. The
+  schematics now carry the drawn outer sizes, ring included.
+* The kit's LVS deck reads no well tap under the isolbox marker, so the ring's own
+  contacts left its n-well terminal floating, and the extraction script stopped on it.
+  Each ring is now tied by an ntap1 just outside the marker, whose own buried layer is
+  bridged to the box's to meet NBL.b, and the script joins the isolbox's n-well terminal
+  to that n-well.
+* The extraction script first took each isolbox's size from the ring nearest the place
+  that the deck reports, which is a corner of the device's substrate terminal, so most
+  boxes of the switch got one size. It now takes the ring that lies over the device's
+  own buried layer.
+* On the core, the blocks' own port labels gave nets two names (b2 and gain_base), and
+  the script stopped. It now runs the deck on a flat copy that keeps only the top cell's
+  labels.
+* signoff refuses the estimated wire loads (cparasitic) in a schematic that is compared
+  with a layout. The drawn blocks lost theirs, and the loads of the nets between the
+  blocks moved from the core's schematic to komet_rx.
 
 Bias held on in power-down
 --------------------------

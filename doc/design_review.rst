@@ -244,8 +244,8 @@ First landing
      - sleep at every corner, and wake in the six tt mismatch samples, which all
        find their operating point.
    * - R8
-     - The constant-gm loop had 2 to 5 degrees of phase margin (loop bench, Tian
-       probe between sense and drive), with a 20 kohm zero resistor that left the
+     - The constant-gm loop had 2.1 degrees of phase margin at tt and -40 C and 5.5
+       degrees at 85 C (loop bench, Tian probe between sense and drive), with a 20 kohm zero resistor that left the
        sense node's gain high up to the gate line's pole.
      - high
      - The zero network is now 2 kohm and 0.5 pF. The loop is closed outside the cell

@@ -78,6 +78,10 @@ extracted by Magic through signoff.
      - Magic's own, 159 fF
      -
 
+The first three lines are from the extraction script's report in the build of .ci/run
+on a3b7286. The lna's figure is signoff's pex of that cell alone, in a scratch
+configuration of kind analog that is not kept in the project.
+
 LVS of the cells that hold isolbox can't run in signoff 1.6c, which refuses isolbox in a
 schematic. The pex check, which matches the project's extraction against the schematic,
 passes for all three. With the receive shunt's ground strap dropped
