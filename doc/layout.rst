@@ -93,8 +93,8 @@ What the extraction changed
 ---------------------------
 
 Both columns are whole `signoff run` results of commit f2a82d6 on a clean clone, with
-signoff 1.6c (the circuits, layout and benches are the same at a3b7286, whose run is in
-the README). The extracted column is signoff/komet_rx.toml inside .ci/run, with
+signoff 1.6c. The circuits, layout and benches of bb595f7, whose run is in the README,
+differ from them only in comments, and its worst figures agree with the extracted column. The extracted column is signoff/komet_rx.toml inside .ci/run, with
 trx_switch, lna and gain_stage extracted. The schematic column is the same configuration
 with the three blocks' layout entries removed, so that they are simulated from their
 schematics, which carry no estimated wire loads once drawn (the nets between the blocks

@@ -24,14 +24,14 @@ Every other element is a kit device.
 ## Results
 
 The table below is spec/table.md of the whole `signoff run` of signoff/komet_rx.toml
-inside .ci/run on a clean clone of commit a3b7286, with signoff 1.6c. The circuits,
-layout and benches have not changed since. Its last line was SIGNOFF OPEN, and the whole of
-.ci/run took 12 min 35 s on 8 cores. The switch, LNA and gain stage are simulated
-extracted from their drawn layouts (layout/), in every bench. The bias, fast-charge
-path, coils and kit buffers are schematics with estimated wire loads, and signoff's
-status column says "on the schematic" for that reason. Rows that are not met stand in
-signoff/pending with their reason. doc/layout.rst sets each row beside the same run on
-the schematic alone.
+inside .ci/run on a clean clone of commit bb595f7, with signoff 1.6c. Its last line was
+SIGNOFF OPEN, and the whole of .ci/run took 17 min 4 s on 8 cores. The switch, LNA and
+gain stage are simulated extracted from their drawn layouts (layout/), in every bench.
+The bias, fast-charge path, coils and kit buffers are schematics with estimated wire
+loads, and signoff's status column says "on the schematic" for that reason. Rows that
+are not met stand in signoff/pending with their reason. doc/layout.rst sets the rows of
+an earlier run of the same circuits (f2a82d6), extracted, beside a run with the three
+blocks as schematics.
 
 Per corner, the wake-up time is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot,
 24.2 ns at fast_cold and 24.0 ns at fast_hot.
@@ -46,11 +46,11 @@ Per corner, the wake-up time is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot
 | Noise figure at 10 GHz, stretch | at most 5 | 5.2343 | dB | slow_hot | 3.1431 | 5.2343 | missed on the schematic (stretch) |
 | Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 | 23.998 | dB | slow_hot | 23.998 | 27.611 | met on the schematic |
 | Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 | 24.212 | ns | fast_cold | 21.067 | 24.212 | met on the schematic |
-| Wake-up time over mismatch of the precharge replicas | at most 40 | 26.185 | ns | tt sample 6 | 21.035 | 26.185 | met on the schematic |
+| Wake-up time over mismatch of the precharge replicas | at most 40 | 26.188 | ns | tt sample 6 | 21.035 | 26.188 | met on the schematic |
 | Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 | 12.997 | dB | tt | 12.997 | 12.997 | met on the schematic |
 | Whole macro after wake-up, transient S21 at 10 GHz | at least 10 | 10.88 | dB | slow_hot | 10.88 | 14.634 | met on the schematic |
 | Active power, both supplies | at most 16 | 8.6415 | mW | tt | 8.6415 | 8.6415 | met on the schematic |
-| Power-down supply current at 85 C, both supplies | at most 10 | 2.8495 | uA | fast_cold temp=85 | 1.0138 | 2.8495 | met on the schematic |
+| Power-down supply current at 85 C, both supplies | at most 10 | 2.8484 | uA | fast_cold temp=85 | 1.0138 | 2.8484 | met on the schematic |
 | Constant-gm reference current after a start from zero | at least 5 | 77.432 | uA | slow_cold temp=-40 | 77.432 | 133.45 | met on the schematic |
 | Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | IIP3 at 10 GHz from the model, stretch | at least -10 |  | dBm |  |  |  | not measured (stretch) |
