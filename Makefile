@@ -7,7 +7,7 @@ GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/komet_rx_core.gds
 # magic can't extract isolbox, so these cells are extracted by the project's own script
 EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice build/extracted/komet_rx_core.spice
 
-.PHONY: all test pytest signoff wake-from-transmit crossings clean
+.PHONY: all test pytest signoff wake-from-transmit crossings model-plots wake-plot clean
 
 all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp $(GDS) $(EXTRACTED)
 
@@ -53,6 +53,25 @@ wake-from-transmit: all
 # recorded in doc/crossings.rst; make signoff runs the same configuration
 crossings: all
 	signoff run signoff/komet_rx_crossings.toml | tee build/crossings.log
+
+# model curves over frequency and corner for the datasheet, committed
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+model-plots: all
+	@for corner in $(MODEL_CORNERS); do signoff sim signoff/komet_rx.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
+	python3 doc/plot_model.py build/model doc
+
+# wake-up transient at tt for the datasheet, committed
+wake-plot: all
+	signoff sim signoff/komet_rx.toml wake --corner tt --samples 0 --out build/wake_plot
+	python3 doc/plot_wake.py build/wake_plot/spec/wake/tt/wake.txt doc/wake_tt.png --title "Wake-up at tt, blocks extracted"
+
+# routed sequencer and its picture for the datasheet, committed
+ROUTED := build/flow/results/ihp-sg13g2/komet_rx_seq/base/6_final.gds
+$(ROUTED): rtl/komet_rx_seq.sv $(filter-out flow/synth.tcl,$(wildcard flow/*))
+	bash flow/run_flow.sh build/flow
+
+doc/seq_routed.png: $(ROUTED) doc/plot_routed.py
+	$(PYTHON_EXE) doc/plot_routed.py $< $@
 
 # picture of the drawn core for the datasheet, committed
 doc/komet_rx_core.png: build/gds/komet_rx_core.gds doc/plot_layout.py

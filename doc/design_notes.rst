@@ -180,3 +180,18 @@ first solution of the sp, noise, iso, wake and sleep benches, in every run of th
 sign-off (not in startup, which starts from a zero supply), although every solution
 then converges. It comes from npn13G2's self-heating node during gmin stepping, and no
 device has its self-heating turned off.
+
+Model parameters from the block runs
+------------------------------------
+
+The first model bench read g_pi of the LNA device from the base-emitter admittance at
+10 GHz, where it is about 1 % of the susceptance of C_pi. Small departures of the device
+from the hybrid-pi form (C_mu split across the base resistance, excess phase) moved the
+real part by more than g_pi itself, and beta came out near 64 000 at slow_cold. The
+gain and match were right, but the base shot noise and the base time constant were not.
+g_pi is now read from the same admittance in a run at 10 MHz, where it dominates, and
+beta is 330 (slow_hot) to 3100 (fast_cold) over the corners (make model-plots).
+
+A command bench gets no ngspice start-up file, so the first block runs stopped on the
+kit's PSP models ("Unknown model type psp103va"). The model bench now writes its own
+.spiceinit into the run folder, loading the kit's OSDI modules and setting one thread.

@@ -286,7 +286,8 @@ Drawn core
      - trx_switch, lna and gain_stage are drawn as their own cells and listed in the
        models configuration with their layouts. komet_rx_core places them and is
        signed off alone in its analog configuration.
-     - The model bench is not built yet.
+     - model_agreement at every corner with the three blocks extracted: the model
+       bench lists them as its cells and runs each through $SIGNOFF_NETLIST.
    * - G3
      - Probes into a block nested in komet_rx find no vector once it is extracted.
      - high
@@ -302,8 +303,15 @@ Drawn core
    * - G5
      - A circuit fault must move a figure of the model.
      - medium
-     - Not taken yet, the model is not built.
-     - Pending.
+     - The slip is Rf of the LNA drawn and netlisted at a tenth of its length. The
+       model reads Rf from the LNA's own port admittances, so its gain falls with
+       the circuit's. An own row, model_gain, holds the model's S21 at 10 GHz to at
+       least 10 dB. The top-netlist slip (the emitter coil given the base coil's value)
+       stands beside it and is caught by model_agreement.
+     - The [[fault]] entries lna_feedback_resistor (fails model_gain) and
+       top_emitter_coil (fails model_agreement). At tt the first reads 9.05 dB of
+       model S21, the second an error of 9.13 dB, from `signoff sim` of the model
+       bench on a patched copy.
    * - T1
      - LVS of trx_switch, gain_stage and komet_rx_core. signoff 1.6c refuses a
        schematic that holds isolbox ("neither a defined subcircuit nor a device of

@@ -33,6 +33,7 @@ module komet_rx_seq #(
   logic bias_q, pchg_q, rx_q, tx_q, ready_q;
   logic reset_done_n, rx_seen, tx_seen, rx_start;
   logic clock_on, gated_clk;
+  logic no_req, req_held_n;
 
   assign reset_done_n = reset_sync[1];
   assign rx_seen = rx_sync[1];
@@ -41,12 +42,23 @@ module komet_rx_seq #(
   // static clock gate
   // The gated clock rests high, so a request that opens it never makes a short high
   // pulse, and it closes only just after a rising edge. In SLEEP no clock pin toggles.
-  assign clock_on = rx_req | tx_req | (state != SLEEP) | ~idle_q | (|rx_sync) | (|tx_sync) | ~reset_done_n;
+  // A request holds the gate open through req_held_n until the first rising edge after it
+  // has gone, so a request that ends before an edge (shorter than the clock's low phase)
+  // can't close the gate while the clock is low, which would make a rising edge of its own.
+  assign clock_on = rx_req | tx_req | ~req_held_n | (state != SLEEP) | ~idle_q | (|rx_sync) | (|tx_sync) | ~reset_done_n;
   komet_rx_clock_gate clock_gate (
     .clk      (clk),
     .enable   (clock_on),
     .gated_clk(gated_clk)
   );
+
+  // request hold for the clock gate: cleared at once by a request, set again by the first
+  // gated rising edge without one
+  assign no_req = ~(rx_req | tx_req);
+  always_ff @(posedge gated_clk or negedge no_req) begin
+    if (!no_req) req_held_n <= 1'b0;
+    else         req_held_n <= 1'b1;
+  end
 
   // reset, asserted at once, released on the gated clock
   always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -118,7 +130,9 @@ module komet_rx_seq #(
 
   // asynchronous start of a receive slot from SLEEP
   // idle_q falls one cycle after the registered outputs rise, so the hand-over is glitch-free.
-  assign rx_start = rx_req & ~tx_req & idle_q & reset_done_n;
+  // idle_q also lags a change from SLEEP to TRANSMIT, so that state blocks the start:
+  // TRANSMIT keeps bias_en, pchg and rx_on low from its first cycle on.
+  assign rx_start = rx_req & ~tx_req & idle_q & (state != TRANSMIT) & reset_done_n;
 
   assign bias_en = bias_q | rx_start;
   assign pchg    = pchg_q | rx_start;
