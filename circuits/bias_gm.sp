@@ -64,7 +64,9 @@ xrzero sense sense_zero vss rppd w=0.5u l=3.8u
 xczero sense_zero vss cap_cmim w=18u l=18u
 
 * gate line kick on the falling enb edge
-xckick enb gate cap_cmim w=20u l=20u
+* With 0.6 pF the mirrors took 5.2 ns to settle within 2 % at ss, 85 C with fast passives,
+* and a larger kick was slower still. With 0.2 pF they settle in 4.5 ns at every crossing.
+xckick enb gate cap_cmim w=12u l=12u
 
 * wire loads
 xwgate gate vss cparasitic c=20f

@@ -119,9 +119,9 @@ Results
      - met
    * - Bias mirrors within 2 % after en
      - at most 5 ns
-     - 5.19 ns
-     - ss_fast_passives
-     - missed
+     - 4.50 ns
+     - ss_cold_low
+     - met
    * - LNA replica settled after pchg rises
      - at most 3 ns
      - 4.36 ns
@@ -139,7 +139,7 @@ Results
      - met
    * - Bias loop phase margin
      - at least 45 degrees
-     - 61.2 degrees
+     - 51.9 degrees
      - ff_slow_passives
      - met
 
@@ -150,18 +150,30 @@ case is kept as the row bias_release.
 Misses kept as listed rows
 --------------------------
 
-Five block budgets are missed, and each stands in signoff/pending. None of them stops
-the chain from meeting the specification's limits at the same crossing.
+The bias mirrors first settled in 5.19 ns at ss_fast_passives. A larger gate-line kick
+made that corner slower (6.71 ns at 1.2 pF), and a wider start device too (5.56 ns).
+The kick was cut from 0.6 pF to 0.22 pF, which settles the mirrors in 4.50 ns at worst
+and lowers the loop's phase margin to 51.9 degrees at ff_slow_passives (52.0 degrees at
+fast_cold in the sign-off corners).
 
-* The receive arm loses 1.48 dB at ss_fast_passives. Slow MOS at 85 C and 1.08 V
-  raise the on-resistance of the two series devices, and the receive shunt, widened
-  to 140 um for isolation after extraction, adds off capacitance at rx. A wider series
-  arm would load the antenna with more off capacitance in transmit, and the chain's
-  S21 is 12.73 dB there.
+Four block budgets are still missed. Each was tried three times on a copy of the
+project, and each attempt is recorded in doc/attempts/ with its change and figures and
+named in the row's out_of_reach. The rows stand in signoff/pending, unmet, with the
+figure of the design as built. None of them stops the chain from meeting the
+specification's limits at the same crossing.
+
+* The receive arm loses 1.48 dB at ss_fast_passives. About 0.4 dB of that is mismatch
+  from the off capacitances at ant and rx, which a wider series arm does not remove
+  (1.31 dB at 400 um), and a narrower receive shunt costs the isolation that the
+  extracted switch needs. The chain's S21 is 12.73 dB there.
 * The gain stage gives 3.59 dB and 7.04 dB of noise figure at ss_fast_passives,
   because its load resistor reads low with fast passives while the HBT is slow and hot.
-  The chain's noise figure is 4.92 dB there against 6 dB.
-* The bias mirrors settle in 5.19 ns at ss_fast_passives against 5 ns, and the LNA
-  replica node in 4.36 ns at ss_cold_low against 3 ns. Both are inside the precharge
-  window of about 20 ns, and the wake bench at slow_cold (the same process, supply and
-  temperature as ss_cold_low) wakes in 21.1 ns.
+  A longer load resistor gives 4.42 dB at 3.2 um with the noise figure unchanged, and
+  3 mA in place of 2 mA meets the gain but raises the noise figure to 7.7 dB and leaves
+  the main device under its 0.45 V of VCE at ss_cold_low. The chain's noise figure is
+  4.92 dB there against 6 dB.
+* The LNA replica node settles in 4.36 ns at ss_cold_low against 3 ns. Each base holds
+  about 1.3 pC at -40 C, so 3 ns needs 0.45 mA a base, and a fast-feed mirror that large
+  loads the bias gate line until the mirrors miss their own 5 ns, whatever the kick.
+  Both steps lie inside the precharge window of about 20 ns, and the wake bench at
+  slow_cold (the same process, supply and temperature) wakes in 21.1 ns.
