@@ -195,3 +195,19 @@ beta is 330 (slow_hot) to 3100 (fast_cold) over the corners (make model-plots).
 A command bench gets no ngspice start-up file, so the first block runs stopped on the
 kit's PSP models ("Unknown model type psp103va"). The model bench now writes its own
 .spiceinit into the run folder, loading the kit's OSDI modules and setting one thread.
+
+Intercept short of the stretch row
+----------------------------------
+
+The model puts IIP3 at -17.6 dBm at tt and -20.8 dBm at fast_cold, against the stretch
+row's -10 dBm, and the gain stage's products set it (-17.5 dBm of its own, referred to the
+antenna, at tt, against -2.9 dBm for the LNA). A two-tone transient of the transistor
+chain at tt (make iip3, -40 dBm a tone, 10 and 10.01 GHz) reads -14.8 dBm, with the
+9.99 GHz product the worse side. The model is 2.8 dB low there. It adds the two stages'
+products in phase and takes the gain stage's whole base swing as junction swing, and both
+choices err low.
+The runs at -45, -35 and -30 dBm a tone read -14.9, -14.5 and -13.8 dBm, and the
+products moved 14.8 dB for the last 5 dB step below -40 dBm. The gain expands by 0.5 dB
+from -45 to -30 dBm a tone. No change was made. The gain stage has no feedback, so its
+intercept is that of its junction, and buying linearity would cost the gain and noise
+figure rows that the design is sized for. The stretch row gates nothing.

@@ -355,24 +355,23 @@ def network(frequency, abcd, noise_abcd):
     return result
 
 
-def series(frequency, z, kelvin):
-    z = np.broadcast_to(np.asarray(z, complex), frequency.f.shape)
-    abcd = np.zeros((z.size, 2, 2), complex)
+def lumped(frequency, value, kelvin, place):
+    """One series impedance (place 0, 1) or shunt admittance (place 1, 0), with its thermal noise."""
+    value = np.broadcast_to(np.asarray(value, complex), frequency.f.shape)
+    abcd = np.zeros((value.size, 2, 2), complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 0, 1] = z
+    abcd[:, place[0], place[1]] = value
     noise = np.zeros_like(abcd)
-    noise[:, 0, 0] = 4 * BOLTZMANN * kelvin * z.real
+    noise[:, place[0], place[0]] = 4 * BOLTZMANN * kelvin * value.real
     return network(frequency, abcd, noise)
+
+
+def series(frequency, z, kelvin):
+    return lumped(frequency, z, kelvin, (0, 1))
 
 
 def shunt(frequency, y, kelvin):
-    y = np.broadcast_to(np.asarray(y, complex), frequency.f.shape)
-    abcd = np.zeros((y.size, 2, 2), complex)
-    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 1, 0] = y
-    noise = np.zeros_like(abcd)
-    noise[:, 1, 1] = 4 * BOLTZMANN * kelvin * y.real
-    return network(frequency, abcd, noise)
+    return lumped(frequency, y, kelvin, (1, 0))
 
 
 def from_admittance(frequency, y, correlation_y):

@@ -85,13 +85,21 @@ make test
 `make` builds the sequencer for the wake-up transient (Icarus), the synthesised
 sequencer on the kit's cell netlists (Yosys), the GDS of the three blocks and of the
 core (gdstk, with the kit's PCells generated in KLayout), and the extracted netlists of
-the cells that hold isolbox (layout/extract.py, the kit's KLayout LVS deck and Magic). `make test` runs pytest on the project's
-own measurements, then `signoff run` on each configuration in signoff/. The tools must
-be on the path: `signoff` (the project's sign-off command), ngspice 45 with the kit's
-OSDI models and d_cosim, Icarus Verilog, Yosys with read_slang, Magic and KLayout.
-PYTHON_EXE must name a Python with the klayout module. The kit is found
-under PDK_ROOT (default /opt/pdk). .ci/run installs the Python packages and calls
-`make test`.
+the cells that hold isolbox (layout/extract.py, the kit's KLayout LVS deck and Magic).
+`make test` runs pytest on the project's own measurements and model, then `signoff run`
+on each configuration in signoff/. The sign-off configuration runs the model bench, the
+sequencer's testbench and reset test in Icarus, and the kit's stock OpenROAD flow on the
+sequencer (flow/run_flow.sh), besides the circuit benches.
+
+The tools must be on the path: `signoff` (the project's sign-off command), ngspice 45
+with the kit's OSDI models and d_cosim, Icarus Verilog, Yosys with read_slang, Magic,
+KLayout and OpenROAD. FLOW_HOME must name OpenROAD-flow-scripts' flow folder (default
+/opt/orfs/flow), PYTHON_EXE a Python with the klayout module, and PDK_ROOT the kit
+(default /opt/pdk). .ci/run installs the Python packages and calls `make test`.
+
+Longer runs are make targets outside CI, with their results in doc/: `make iip3` (the
+two-tone transient at tt), `make model-plots` and `make wake-plot` (the datasheet's
+curves), `make doc/seq_routed.png`, `make wake-from-transmit` and `make crossings`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -102,9 +110,11 @@ everything that failed is on the pending list.
 |---|---|
 | circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, coil, the drawn core komet_rx_core and the analog top komet_rx |
 | rtl/ | the sequencer, komet_rx_seq.sv |
-| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), block decks in blocks/, post scripts in post/ |
+| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), the two-tone deck iip3, block decks in blocks/, the model bench in model/, the sequencer's testbench and reset test in seq/, post scripts in post/ |
+| model/ | the receive chain as equations, with its parameters from the block runs |
 | layout/ | gdstk drawings of trx_switch, lna, gain_stage and komet_rx_core, the PCell generator and the extraction of isolbox cells |
-| flow/, scripts/ | synthesis of the sequencer and its conversion to a SPICE netlist of kit cells |
+| flow/ | synthesis of the sequencer for the power-down bench, and the kit's stock OpenROAD flow on it (run_flow.sh) |
+| scripts/ | conversion of the synthesised sequencer to a SPICE netlist of kit cells |
 | signoff/ | the configurations (komet_rx, the drawn core komet_rx_core, the crossings), the locked limits and the pending list |
-| tests/ | pytest for the measurements, with cases/ and faults/ |
-| doc/ | design review table, design notes, crossings, the drawn core |
+| tests/ | pytest for the measurements and the model, with cases/ and faults/ |
+| doc/ | datasheet, design review table, design notes, crossings with the recorded attempts, the drawn core, and the generators of the pictures |
