@@ -58,8 +58,8 @@ Bias loop with no phase margin
 With its loop broken by a Tian probe between the sense node and the driver's gate,
 the bias read 2.1 degrees of phase margin at tt and -40 C, crossing unity near
 790 MHz. The 20 kohm zero resistor left the sense node's gain high up to the gate
-line's pole. With 2 kohm and 0.5 pF the loop bench reads 59 to 70 degrees over the
-corners. A 1 pF capacitor gave more margin but slowed the start-up, because the
+line's pole. With 2 kohm and 0.5 pF the loop bench read 59 to 70 degrees over the
+corners, and 52.0 to 62.5 degrees after the gate-line kick was cut from 0.6 to 0.22 pF. A 1 pF capacitor gave more margin but slowed the start-up, because the
 detector released the start device before the sense node had charged.
 
 Start-up held on at a crossing

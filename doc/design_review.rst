@@ -251,7 +251,8 @@ First landing
      - The zero network is now 2 kohm and 0.5 pF. The loop is closed outside the cell
        (ports sense and drive) so that a bench can break it.
      - The loop bench at every corner, at -40 C and 85 C (own row bias_loop_margin,
-       at least 45 degrees): 59 to 70 degrees.
+       at least 45 degrees): 59 to 70 degrees, and 52.0 to 62.5 degrees once the
+       gate-line kick was cut to 0.22 pF for the crossings (doc/crossings.rst).
    * - R9
      - Crossing ff, 1.32 V, -40 C with slow passives: the start-up never let go
        (94 % of iref through the start device), because the detector's sink beat a

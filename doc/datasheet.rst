@@ -1,0 +1,391 @@
+Komet-Rx receive front-end
+==========================
+
+Komet-Rx is the receive front-end hard macro of an 8 to 12 GHz time-division backhaul
+link chip in IHP SG13G2. The antenna port passes through a stacked series-shunt
+transmit/receive switch into a resistive-feedback common-emitter LNA and an HBT gain
+stage under an sg13_lv cascode, which drives a 50 ohm port. A constant-gm bias with
+start-up sets every current, and a fast-charge path holds both amplifier bases at their
+final voltage while the bias settles, so the macro reaches full gain within 40 ns of a
+receive request. A sequencer clocked at 250 MHz orders bias enable, precharge release and
+switch state, and keeps the analog blocks and its own registers quiet in power-down.
+
+The base coil (0.7 nH), emitter coil (80 pH) and output choke (1 nH) are lumped coils
+with a Q of 10 at 10 GHz outside the drawn core. The switch, LNA and gain stage are drawn
+as one core (doc/layout.rst). The bias, fast-charge path and sequencer are netlists.
+
+Pins and supplies
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - ant
+     - RF
+     - Antenna, 50 ohm, behind the pad and the kit's ESD pair (diodevdd_2kv, diodevss_2kv)
+   * - tx
+     - RF
+     - Transmit port, 50 ohm, connected to ant in the transmit state
+   * - out
+     - RF
+     - Receive output, 50 ohm, AC coupled
+   * - vdd, vss
+     - supply
+     - Analog supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     - Sequencer supply, the same range as vdd
+   * - clk
+     - input
+     - 250 MHz clock, free running in every mode
+   * - rst_n
+     - input
+     - Reset, active low, asserted at once and released on the gated clock
+   * - rx_req
+     - input
+     - Receive request, asynchronous
+   * - tx_req
+     - input
+     - Transmit request, asynchronous, with priority over rx_req
+   * - ready
+     - output
+     - High in RECEIVE after precharge, and in TRANSMIT once the transmit arm is on
+
+The analog top komet_rx also brings out bias_en, pchg, rx_on and tx_on, which the
+sequencer drives through the kit's sg13g2_buf_2 cells. All control inputs are CMOS
+levels. The macro works from -40 to 85 C.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - bias_en
+     - pchg
+     - rx_on
+     - tx_on
+     - Supply current
+   * - SLEEP
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2.90 uA at most, 85 C (the sign-off run under Performance)
+   * - PRECHARGE
+     - 1
+     - 1
+     - 1
+     - 0
+     - bias, replicas and both stages
+   * - RECEIVE
+     - 1
+     - 0
+     - 1
+     - 0
+     - 8.64 mW at tt (the same run)
+   * - TRANSMIT
+     - 0
+     - 0
+     - 0
+     - 1
+     - switch drivers only
+
+In SLEEP every PMOS gate is at vdd, every HBT base at vss and the switch channels carry
+no DC. The clock gate is closed, so no register clock pin toggles. In TRANSMIT the
+antenna goes to tx through a three-high series arm, the receive arm is open and its shunt
+grounds rx, and the amplifiers are off.
+
+Sequencer timing
+----------------
+
+A receive request from SLEEP, with tx_req low, raises bias_en, pchg and rx_on at once
+through combinational logic and opens the clock gate. The request then passes a
+two-stage synchroniser, the state moves to PRECHARGE and is held for a count of
+PRECHARGE_COUNT cycles (2, a parameter from 1 to 7), and pchg falls on the following
+edge. From the request to the release takes 4 to 5 clock cycles (16 to 20 ns),
+depending on where the request falls in the clock period. The bases then settle within a
+few nanoseconds, and ready rises with RECEIVE.
+
+A change between RECEIVE and TRANSMIT passes one cycle with both series arms off, and a
+change from TRANSMIT to RECEIVE passes through PRECHARGE. While both requests are high
+the sequencer holds TRANSMIT. tx_req from SLEEP never raises bias_en, pchg or rx_on.
+A request shorter than a clock cycle holds the clock gate open until the next rising
+edge, so it never makes a short clock pulse. Reset puts every output low at once.
+
+Performance
+-----------
+
+The circuit rows of the specification are judged by `signoff run signoff/komet_rx.toml`
+at five corners, and the sequencer's rows once: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C),
+fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 85 C), with the kit's HBT,
+resistor and capacitor corners following the process. The mismatch rows run at tt with
+fixed seeds, ten samples for S21 and six for the wake-up. The table gives the worst case of each row,
+where it falls and its margin to the limit. "Extracted" means the switch, LNA and gain
+stage are simulated from their drawn layouts, with the bias, fast-charge path and coils
+as netlists. "Model" means the Python model (model/komet_rx_model.py) with its parameters
+from block runs at the same corner, themselves on the extracted blocks.
+
+The figures are from the whole sign-off run inside .ci/run on a clean clone of commit
+f8ad09f (signoff 1.6c, 22 min 53 s on 8 cores), whose verdict on signoff/komet_rx.toml
+was SIGNOFF PASS with its four planted faults caught. The last two rows are from
+signoff/komet_rx_core.toml in the same run, on the extracted core alone. Rows marked
+"own row" are the project's own, beside the specification's. signoff labels the rows
+"on the schematic" because the bias, fast-charge path and coils stay netlists, although
+the three drawn blocks are extracted in every bench that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 16 10 17
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Source
+   * - S11, worst from 8 to 12 GHz
+     - at most -7 dB
+     - -9.9301 dB
+     - fast_hot
+     - 2.93 dB
+     - extracted
+   * - S21 at 10 GHz, switch included
+     - at least 10 dB
+     - 10.915 dB
+     - slow_hot
+     - 0.915 dB
+     - extracted
+   * - S21 at 10 GHz over mismatch, gain untrimmed
+     - at least 10 dB
+     - 11.437 dB
+     - tt sample 1
+     - 1.44 dB
+     - extracted
+   * - Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz
+     - at least 1
+     - 1.0984
+     - slow_hot
+     - 0.0984
+     - extracted
+   * - Noise figure at 10 GHz, switch and coil losses included, from .noise
+     - at most 6 dB
+     - 5.2343 dB
+     - slow_hot
+     - 0.766 dB
+     - extracted, .noise
+   * - Noise figure at 10 GHz, stretch
+     - at most 5 dB
+     - 5.2343 dB
+     - slow_hot
+     - missed by 0.234 dB
+     - extracted, .noise
+   * - Transmit state, isolation from the transmit port to the LNA input at 10 GHz
+     - at least 20 dB
+     - 23.998 dB
+     - slow_hot
+     - 4 dB
+     - extracted
+   * - Wake request to S21 within 1 dB of final, transient with a 10 GHz tone
+     - at most 40 ns
+     - 24.856 ns
+     - fast_cold
+     - 15.1 ns
+     - extracted, RTL in d_cosim
+   * - Wake-up time over mismatch of the precharge replicas
+     - at most 40 ns
+     - 26.382 ns
+     - tt sample 6
+     - 13.6 ns
+     - extracted, RTL in d_cosim
+   * - Whole macro after wake-up, transient S21 at 10 GHz, typical corner
+     - at least 10 dB
+     - 12.997 dB
+     - tt
+     - 3 dB
+     - extracted, RTL in d_cosim
+   * - Whole macro after wake-up, transient S21 at 10 GHz
+     - at least 10 dB
+     - 10.879 dB
+     - slow_hot
+     - 0.879 dB
+     - extracted, RTL in d_cosim
+   * - Active power, both supplies
+     - at most 16 mW
+     - 8.6415 mW
+     - tt
+     - 7.36 mW
+     - extracted, RTL in d_cosim
+   * - Power-down supply current at 85 C, both supplies
+     - at most 10 uA
+     - 2.8959 uA
+     - fast_cold temp=85
+     - 7.1 uA
+     - extracted, synthesised sequencer
+   * - Constant-gm reference current after a start from zero
+     - at least 5 uA
+     - 77.432 uA
+     - slow_cold temp=-40
+     - 72.4 uA
+     - schematic (bias_gm)
+   * - Model S21 at 10 GHz against the transistors, magnitude of the difference
+     - at most 1 dB
+     - 0.3978 dB
+     - slow_hot
+     - 0.602 dB
+     - model against extracted
+   * - IIP3 at 10 GHz from the model, stretch
+     - at least -10 dBm
+     - -20.776 dBm
+     - fast_cold
+     - missed by 10.8 dB
+     - model
+   * - Self-checking sequencer bench, failed checks
+     - at most 0
+     - 0
+     - one run
+     - 0
+     - RTL in Icarus
+   * - Reset test in Icarus, outputs unknown after reset
+     - at most 0
+     - 0
+     - one run
+     - 0
+     - RTL in Icarus
+   * - Sequencer through the OpenROAD flow, routing violations
+     - at most 0
+     - 0
+     - one run
+     - 0
+     - routed sequencer
+   * - Sequencer worst setup or hold slack at the slow corner, 5% derate
+     - at least 0 ns
+     - 0.2102 ns
+     - slow_1p08V_125C
+     - 0.21 ns
+     - routed sequencer
+   * - Sequencer worst setup or hold slack at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.1221 ns
+     - fast_1p32V_m40C
+     - 0.122 ns
+     - routed sequencer
+   * - Start-up device current after settling, as a share of iref (own row)
+     - at most 1 %
+     - 0.0080941 %
+     - fast_cold temp=85
+     - 0.992 %
+     - schematic (bias_gm)
+   * - Phase margin of the constant-gm loop, broken between sense and drive (own row)
+     - at least 45 deg
+     - 51.97 deg
+     - fast_cold temp=-40
+     - 6.97 deg
+     - schematic (bias_gm)
+   * - S21 at 10 GHz from the model, built from the block runs (own row)
+     - at least 10 dB
+     - 11.312 dB
+     - slow_hot
+     - 1.31 dB
+     - model
+   * - S21 at 10 GHz through the extracted core, switch included
+     - at least 10 dB
+     - 10.957 dB
+     - slow_hot
+     - 0.957 dB
+     - extracted core
+   * - Area of the drawn core
+     - no limit
+     - 50734 um2
+     - bounding box
+     - 
+     - layout
+
+The wake-up time per corner is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot,
+24.9 ns at fast_cold and 24.2 ns at fast_hot. The model agrees with the transistors'
+S21 at 10 GHz within 0.30 dB at tt, 0.33 dB at slow_cold, 0.40 dB at slow_hot, 0.22 dB
+at fast_cold and 0.26 dB at fast_hot. Its noise figure at 10 GHz is within 0.12 dB of
+the transistors' at every corner and its S11 within 0.18 dB, from the same run.
+
+The noise figure is a .noise analysis of the chain held in the receive state by static
+levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
+analysis, so the noise that the clocked logic couples into the chain is not simulated
+and the figure is an estimate in that respect. IIP3 comes from the model and is an
+estimate. A two-tone transient of the transistor chain at tt (make iip3) gives
+-14.8 dBm (-40 dBm a tone, 10 and 10.01 GHz, the 9.99 GHz product the worse side), against
+-17.6 dBm from the model at the same corner. The model adds the two stages' products in
+phase and is the lower of the two, which doc/design_notes.rst explains.
+
+Curves
+------
+
+The curves are drawn by doc/plot_model.py and doc/plot_wake.py from the model bench and
+the wake bench of the sign-off run named above. S21 and S11 over frequency, from the
+model at each corner (lines) and from the transistor chain's S-parameter run that the
+model bench makes at the same corner (dots), with the three blocks extracted:
+
+.. image:: model_s21.png
+
+.. image:: model_s11.png
+
+Noise figure over frequency from the model, with the transistor chain's .noise figure
+at 10 GHz:
+
+.. image:: model_nf.png
+
+The wake-up transient on transistors at tt, from the wake bench with the sequencer
+acting as logic (S21 at 10 GHz from the tone's envelope, and the two bases):
+
+.. image:: wake_tt.png
+
+The model's wake-up settling at each corner, from the release of precharge:
+
+.. image:: model_wake.png
+
+Layout
+------
+
+The drawn core (284.3 x 178.5 um) holds the switch on the west, the LNA along the south
+edge and the gain stage above it. Its DRC is clean. The routed sequencer, from the kit's
+stock OpenROAD flow, is 104.5 um square.
+
+.. image:: komet_rx_core.png
+
+.. image:: seq_routed.png
+
+Model
+-----
+
+The model is the receive chain written as its equivalent circuits. The switch is its
+on-resistance between two off-capacitances, with the pad and ESD pair as a shunt. The
+LNA is a hybrid-pi device with base resistance rb, C_pi, g_pi and gm, with Cmu and the
+feedback branch Rf with Cf from collector to base, the base feed R_B, the load and the
+emitter coil. The gain stage is a transconductance with the cascode's pole into the
+choke and the output capacitor. The chain's S-parameters and noise figure come from the
+cascade of these two-ports in scikit-rf, noise correlation matrices included.
+
+The element values are read from the blocks at the corner, never typed in. The model
+bench runs each block alone through ngspice at its own operating point: the bias into
+the block references (its currents, the replica voltages and its settling after en),
+each block's port admittances at 10 MHz, 5 GHz and 10 GHz, and the coils' impedance.
+Rf, Cf and Cmu come from the base-collector admittance at two frequencies, gm and rb
+from the base-emitter admittance and the transadmittance at 10 GHz, and g_pi from the
+10 MHz run. The same bench simulates the transistor chain's S-parameters and noise at
+that corner and prints the difference (row model_agreement).
+
+The third-order intercept is taken from the exponential junction of each stage: a tone
+pair of amplitude v at the junction makes third-order collector currents of
+gm v^3 / (8 VT^2). The junction swing and the product's path to the output are solved in
+the stages' equivalent circuits with their source and load, so the feedback of Rf, Cf
+and the emitter coil is included. The two stages' products are added in phase. Products
+of second-order terms fed back through the loop are left out.
+
+The wake-up model adds the release time of the sequencer (the worst phase of the
+request, five clock periods) to the settling of S21 while each base decays from its
+precharge offset with the time constant of its feed against Cin, C_pi and the
+Miller-multiplied Cf and Cmu.

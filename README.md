@@ -23,57 +23,54 @@ Every other element is a kit device.
 
 ## Results
 
-The table below is spec/table.md of the whole `signoff run` of signoff/komet_rx.toml
-inside .ci/run on a clean clone of commit bb595f7, with signoff 1.6c. Its last line was
-SIGNOFF OPEN, and the whole of .ci/run took 17 min 4 s on 8 cores. The switch, LNA and
-gain stage are simulated extracted from their drawn layouts (layout/), in every bench.
-The bias, fast-charge path, coils and kit buffers are schematics with estimated wire
-loads, and signoff's status column says "on the schematic" for that reason. Rows that
-are not met stand in signoff/pending with their reason. doc/layout.rst sets the rows of
-an earlier run of the same circuits (f2a82d6), extracted, beside a run with the three
-blocks as schematics.
+The table follows the datasheet (doc/datasheet.rst), which gives the macro's pins,
+modes, timing and curves. It is from the whole sign-off run inside .ci/run on a clean
+clone of commit f8ad09f, with signoff 1.6c. .ci/run took 22 min 53 s on 8 cores and
+exited 0. signoff/komet_rx.toml ended SIGNOFF PASS, with its four planted faults caught
+(the emitter-ratio slip in bias_gm, the LNA's Rf drawn at a tenth, the top netlist's
+emitter coil given the base coil's value, and precharge released one cycle early).
+signoff/komet_rx_core.toml and signoff/komet_rx_crossings.toml ended SIGNOFF OPEN, with
+every open item on the pending list. "Extracted" means the switch, LNA and gain stage are
+simulated from their drawn layouts (layout/), with the bias, fast-charge path and coils
+as netlists. "Model" means the Python model built from block runs at the same corner.
+The last two rows are from the drawn core's own configuration.
 
-Per corner, the wake-up time is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot,
-24.2 ns at fast_cold and 24.0 ns at fast_hot.
+| Row | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|
+| S11, worst from 8 to 12 GHz | at most -7 dB | -9.9301 dB | fast_hot | 2.93 dB | extracted |
+| S21 at 10 GHz, switch included | at least 10 dB | 10.915 dB | slow_hot | 0.915 dB | extracted |
+| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 dB | 11.437 dB | tt sample 1 | 1.44 dB | extracted |
+| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0984 | slow_hot | 0.0984 | extracted |
+| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 dB | 5.2343 dB | slow_hot | 0.766 dB | extracted, .noise |
+| Noise figure at 10 GHz, stretch | at most 5 dB | 5.2343 dB | slow_hot | missed by 0.234 dB | extracted, .noise |
+| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 dB | 23.998 dB | slow_hot | 4 dB | extracted |
+| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 ns | 24.856 ns | fast_cold | 15.1 ns | extracted, RTL in d_cosim |
+| Wake-up time over mismatch of the precharge replicas | at most 40 ns | 26.382 ns | tt sample 6 | 13.6 ns | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 dB | 12.997 dB | tt | 3 dB | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 dB | 10.879 dB | slow_hot | 0.879 dB | extracted, RTL in d_cosim |
+| Active power, both supplies | at most 16 mW | 8.6415 mW | tt | 7.36 mW | extracted, RTL in d_cosim |
+| Power-down supply current at 85 C, both supplies | at most 10 uA | 2.8959 uA | fast_cold temp=85 | 7.1 uA | extracted, synthesised sequencer |
+| Constant-gm reference current after a start from zero | at least 5 uA | 77.432 uA | slow_cold temp=-40 | 72.4 uA | schematic (bias_gm) |
+| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 dB | 0.3978 dB | slow_hot | 0.602 dB | model against extracted |
+| IIP3 at 10 GHz from the model, stretch | at least -10 dBm | -20.776 dBm | fast_cold | missed by 10.8 dB | model |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 | one run | 0 | RTL in Icarus |
+| Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | one run | 0 | RTL in Icarus |
+| Sequencer through the OpenROAD flow, routing violations | at most 0 | 0 | one run | 0 | routed sequencer |
+| Sequencer worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.2102 ns | slow_1p08V_125C | 0.21 ns | routed sequencer |
+| Sequencer worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1221 ns | fast_1p32V_m40C | 0.122 ns | routed sequencer |
+| Start-up device current after settling, as a share of iref (own row) | at most 1 % | 0.0080941 % | fast_cold temp=85 | 0.992 % | schematic (bias_gm) |
+| Phase margin of the constant-gm loop, broken between sense and drive (own row) | at least 45 deg | 51.97 deg | fast_cold temp=-40 | 6.97 deg | schematic (bias_gm) |
+| S21 at 10 GHz from the model, built from the block runs (own row) | at least 10 dB | 11.312 dB | slow_hot | 1.31 dB | model |
+| S21 at 10 GHz through the extracted core, switch included | at least 10 dB | 10.957 dB | slow_hot | 0.957 dB | extracted core |
+| Area of the drawn core | no limit | 50734 um2 | bounding box |  | layout |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S11, worst from 8 to 12 GHz | at most -7 | -9.9301 | dB | fast_hot | -10.23 | -9.9301 | met on the schematic |
-| S21 at 10 GHz, switch included | at least 10 | 10.915 | dB | slow_hot | 10.915 | 14.588 | met on the schematic |
-| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 | 11.437 | dB | tt sample 1 | 11.437 | 14.832 | met on the schematic |
-| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0984 |  | slow_hot | 1.0984 | 1.1211 | met on the schematic |
-| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 | 5.2343 | dB | slow_hot | 3.1431 | 5.2343 | met on the schematic |
-| Noise figure at 10 GHz, stretch | at most 5 | 5.2343 | dB | slow_hot | 3.1431 | 5.2343 | missed on the schematic (stretch) |
-| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 | 23.998 | dB | slow_hot | 23.998 | 27.611 | met on the schematic |
-| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 | 24.212 | ns | fast_cold | 21.067 | 24.212 | met on the schematic |
-| Wake-up time over mismatch of the precharge replicas | at most 40 | 26.188 | ns | tt sample 6 | 21.035 | 26.188 | met on the schematic |
-| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 | 12.997 | dB | tt | 12.997 | 12.997 | met on the schematic |
-| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 | 10.88 | dB | slow_hot | 10.88 | 14.634 | met on the schematic |
-| Active power, both supplies | at most 16 | 8.6415 | mW | tt | 8.6415 | 8.6415 | met on the schematic |
-| Power-down supply current at 85 C, both supplies | at most 10 | 2.8484 | uA | fast_cold temp=85 | 1.0138 | 2.8484 | met on the schematic |
-| Constant-gm reference current after a start from zero | at least 5 | 77.432 | uA | slow_cold temp=-40 | 77.432 | 133.45 | met on the schematic |
-| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| IIP3 at 10 GHz from the model, stretch | at least -10 |  | dBm |  |  |  | not measured (stretch) |
-| Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the OpenROAD flow, routing violations | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Start-up device current after settling, as a share of iref | at most 1 | 0.0080941 | % | fast_cold temp=85 | 2.5033e-07 | 0.0080941 | met on the schematic |
-| Phase margin of the constant-gm loop, broken between sense and drive | at least 45 | 59.19 | deg | fast_cold temp=-40 | 59.19 | 69.96 | met on the schematic |
-
-The drawn core alone (signoff/komet_rx_core.toml, extracted core with its coils, bias
-and fast-charge path, pad and ESD pair) gives:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S21 at 10 GHz through the extracted core, switch included | at least 10 | 10.957 | dB | slow_hot | 10.957 | 14.578 | met |
-| Area of the drawn core | no limit | 50734 | um2 | the bounding box of komet_rx_core | 50734 | 50734 | measured (stretch) |
-
-DRC of the core is clean. Its LVS can't run in signoff 1.6c, which refuses the kit's
-isolbox in a schematic, so that row is pending with a reason starting "tool:" and the
+The core's LVS can't run in signoff 1.6c, which refuses the kit's isolbox in a schematic, so that row and the layout
+fault that LVS would catch stand in signoff/pending with reasons starting "tool:", and the
 pex match of the project's own extraction stands in. The crossings of process, supply,
-temperature and passives are in doc/crossings.rst.
+temperature and passives are in doc/crossings.rst. Four block budgets there are missed
+and stand as out of reach after three recorded attempts each (doc/attempts/). The two
+stretch rows (noise figure 5.23 dB against 5 dB, IIP3 -20.8 dBm from the model against
+-10 dBm) are printed only.
 
 ## Set-up
 
