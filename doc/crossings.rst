@@ -11,8 +11,9 @@ schematic, with every block simulated from its SPICE netlist, from
 
    make crossings
 
-which runs ``signoff run signoff/komet_rx_crossings.toml`` (signoff 1.6c, 45 s on
-8 cores). The table is from that run inside .ci/run on a clean clone.
+which runs ``signoff run signoff/komet_rx_crossings.toml`` (signoff 1.6c, about a
+minute on 8 cores). The table is from that run inside .ci/run on a clean clone of commit
+f8ad09f, the run named in the README.
 
 Corners
 -------
@@ -150,8 +151,9 @@ case is kept as the row bias_release.
 Misses kept as listed rows
 --------------------------
 
-The bias mirrors first settled in 5.19 ns at ss_fast_passives. A larger gate-line kick
-made that corner slower (6.71 ns at 1.2 pF), and a wider start device too (5.56 ns).
+The bias mirrors first settled in 5.19 ns at ss_fast_passives. In `signoff sim` runs of
+bias_block on a copy of commit 63731bf (schematic), a larger gate-line kick made that
+corner slower (6.71 ns at 1.2 pF), and a wider start device too (5.56 ns).
 The kick was cut from 0.6 pF to 0.22 pF, which settles the mirrors in 4.50 ns at worst
 and lowers the loop's phase margin to 51.9 degrees at ff_slow_passives (52.0 degrees at
 fast_cold in the sign-off corners).

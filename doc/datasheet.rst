@@ -316,7 +316,8 @@ The noise figure is a .noise analysis of the chain held in the receive state by 
 levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
 analysis, so the noise that the clocked logic couples into the chain is not simulated
 and the figure is an estimate in that respect. IIP3 comes from the model and is an
-estimate. A two-tone transient of the transistor chain at tt (make iip3) gives
+estimate. A two-tone transient of the transistor chain at tt with the blocks extracted
+(make iip3 on the circuits of f8ad09f) gives
 -14.8 dBm (-40 dBm a tone, 10 and 10.01 GHz, the 9.99 GHz product the worse side), against
 -17.6 dBm from the model at the same corner. The model adds the two stages' products in
 phase and is the lower of the two, which doc/design_notes.rst explains.
@@ -352,7 +353,7 @@ Layout
 
 The drawn core (284.3 x 178.5 um) holds the switch on the west, the LNA along the south
 edge and the gain stage above it. Its DRC is clean. The routed sequencer, from the kit's
-stock OpenROAD flow, is 104.5 um square.
+stock OpenROAD flow in the .ci/run of f8ad09f, is 104.5 um square.
 
 .. image:: komet_rx_core.png
 

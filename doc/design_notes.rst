@@ -59,7 +59,8 @@ With its loop broken by a Tian probe between the sense node and the driver's gat
 the bias read 2.1 degrees of phase margin at tt and -40 C, crossing unity near
 790 MHz. The 20 kohm zero resistor left the sense node's gain high up to the gate
 line's pole. With 2 kohm and 0.5 pF the loop bench read 59 to 70 degrees over the
-corners, and 52.0 to 62.5 degrees after the gate-line kick was cut from 0.6 to 0.22 pF. A 1 pF capacitor gave more margin but slowed the start-up, because the
+corners, and 52.0 to 62.5 degrees after the gate-line kick was cut from 0.6 to 0.22 pF
+(schematic, in the .ci/run of f8ad09f). A 1 pF capacitor gave more margin but slowed the start-up, because the
 detector released the start device before the sense node had charged.
 
 Start-up held on at a crossing
@@ -190,7 +191,8 @@ from the hybrid-pi form (C_mu split across the base resistance, excess phase) mo
 real part by more than g_pi itself, and beta came out near 64 000 at slow_cold. The
 gain and match were right, but the base shot noise and the base time constant were not.
 g_pi is now read from the same admittance in a run at 10 MHz, where it dominates, and
-beta is 330 (slow_hot) to 3100 (fast_cold) over the corners (make model-plots).
+beta is 330 (slow_hot) to 3100 (fast_cold) over the corners, read from the model bench's
+block runs on the extracted blocks in the .ci/run of f8ad09f.
 
 A command bench gets no ngspice start-up file, so the first block runs stopped on the
 kit's PSP models ("Unknown model type psp103va"). The model bench now writes its own
@@ -199,10 +201,11 @@ kit's PSP models ("Unknown model type psp103va"). The model bench now writes its
 Intercept short of the stretch row
 ----------------------------------
 
-The model puts IIP3 at -17.6 dBm at tt and -20.8 dBm at fast_cold, against the stretch
-row's -10 dBm, and the gain stage's products set it (-17.5 dBm of its own, referred to the
+The model puts IIP3 at -17.6 dBm at tt and -20.8 dBm at fast_cold in the .ci/run of
+f8ad09f (block runs on the extracted blocks), against the stretch row's -10 dBm, and the gain stage's products set it (-17.5 dBm of its own, referred to the
 antenna, at tt, against -2.9 dBm for the LNA). A two-tone transient of the transistor
-chain at tt (make iip3, -40 dBm a tone, 10 and 10.01 GHz) reads -14.8 dBm, with the
+chain at tt with the blocks extracted (make iip3 on the circuits of f8ad09f, -40 dBm a
+tone, 10 and 10.01 GHz) reads -14.8 dBm, with the
 9.99 GHz product the worse side. The model is 2.8 dB low there. It adds the two stages'
 products in phase and takes the gain stage's whole base swing as junction swing, and both
 choices err low.
@@ -211,3 +214,42 @@ products moved 14.8 dB for the last 5 dB step below -40 dBm. The gain expands by
 from -45 to -30 dBm a tone. No change was made. The gain stage has no feedback, so its
 intercept is that of its junction, and buying linearity would cost the gain and noise
 figure rows that the design is sized for. The stretch row gates nothing.
+
+Receive start inside TRANSMIT
+-----------------------------
+
+The sequencer's testbench found rx_on and tx_on high together in the same time step.
+The asynchronous receive start was gated by idle_q, which lags the state by a cycle, so
+in the first TRANSMIT cycle after SLEEP a rx_req without tx_req raised bias_en, pchg and
+rx_on while tx_on rose at the next edge. This happens when tx_req falls as rx_req rises
+while the synchroniser still holds the transmit request. The start now also needs the
+state to be other than TRANSMIT. The bench (seq_bench, Icarus) counted 2361 failures on
+the old RTL, 342 of them with both arms on, and none after the fix.
+
+Clock pulse from a short request
+--------------------------------
+
+A request that started and ended within one low phase of the clock opened and closed
+the clock gate while the clock was low, which made a rising edge of its own (384 of the
+2361 failures above). A flop, req_held_n, is now cleared at once by any request and set
+again by the next gated rising edge, so the gate can close only just after a real edge.
+The synthesised sequencer has 18 flops instead of 17, and its power-down current rose
+from 1.98 to 2.03 uA at fast_hot and 85 C (sleep bench, blocks extracted, one run at
+that corner on the circuits of 63731bf). The whole macro reads 2.90 uA at worst in the
+.ci/run of f8ad09f.
+
+Hold cells in the asynchronous start path
+-----------------------------------------
+
+With the earliest input arrival set at 0.1 ns after the clock, the OpenROAD flow put
+0.6 ns of hold delay cells on rx_req, tx_req and rst_n, inside the asynchronous start path
+to bias_en, pchg and rx_on. The SDC now gives the inputs an earliest arrival of 0.5 ns,
+and the routed netlist of the .ci/run of f8ad09f holds no delay cell (flow/run_flow.sh).
+
+Bias settling at the crossings
+------------------------------
+
+The bias mirrors settled within 2 % in 5.19 ns at ss, 85 C with fast passives, against
+the 5 ns of the wake-up budget. A larger gate-line kick made it slower. The kick capacitor
+was cut from 0.6 to 0.22 pF, which settles them in 4.50 ns at worst over the crossings
+(doc/crossings.rst).

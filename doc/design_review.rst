@@ -311,7 +311,8 @@ Drawn core
        stands beside it and is caught by model_agreement.
      - The [[fault]] entries lna_feedback_resistor (fails model_gain) and
        top_emitter_coil (fails model_agreement). At tt the first reads 9.05 dB of
-       model S21, the second an error of 9.13 dB, from `signoff sim` of the model
+       model S21, the second an error of 9.13 dB, with the blocks extracted, from
+       `signoff sim` of the model
        bench on a patched copy.
    * - T1
      - LVS of trx_switch, gain_stage and komet_rx_core. signoff 1.6c refuses a

@@ -96,7 +96,7 @@ Both columns are whole `signoff run` results of commit f2a82d6 on a clean clone,
 signoff 1.6c. The circuits, layout and benches of bb595f7 differed from them only in
 comments, and its worst figures agreed with the extracted column. The run in the README
 is of a later commit, whose gate-line kick and sequencer changed the wake-up and sleep
-rows slightly (24.9 ns and 2.90 uA at worst). The extracted column is signoff/komet_rx.toml inside .ci/run, with
+rows slightly (24.9 ns and 2.90 uA at worst, extracted, in the .ci/run of f8ad09f). The extracted column is signoff/komet_rx.toml inside .ci/run, with
 trx_switch, lna and gain_stage extracted. The schematic column is the same configuration
 with the three blocks' layout entries removed, so that they are simulated from their
 schematics, which carry no estimated wire loads once drawn (the nets between the blocks

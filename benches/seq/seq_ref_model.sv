@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reference model of the sequencer, written from the state table of
-// ../shared/architecture.md (Sequencer, Power-down and Wake-up sections), not from the RTL.
+// Reference model of the sequencer, written from the state table of "Komet-Rx
+// architecture" (sections Sequencer, Power-down and Wake-up), not from the RTL.
 // It runs on the free clock: while the real design has its clock gated off nothing in it
 // may change, so a model that steps on every edge must agree with it cycle for cycle.
 //
@@ -11,7 +11,7 @@
 //   RECEIVE       1     0    1     0     1      rx_req low, tx_req
 //   TRANSMIT      0     0    0     1     1      tx_req low (to PRECHARGE if rx_req, else SLEEP)
 //
-// Timing taken from the architecture:
+// Timing taken from the same sections:
 // - each request passes a two-stage synchroniser; the state changes at the edge after it;
 // - tx_req has priority everywhere;
 // - every entry to RECEIVE passes through PRECHARGE, which lasts PRECHARGE_COUNT cycles;
