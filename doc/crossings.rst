@@ -152,7 +152,7 @@ Misses kept as listed rows
 --------------------------
 
 The bias mirrors first settled in 5.19 ns at ss_fast_passives. In `signoff sim` runs of
-bias_block on a copy of commit 63731bf (schematic), a larger gate-line kick made that
+bias_gm_block on a copy of commit 63731bf (schematic), a larger gate-line kick made that
 corner slower (6.71 ns at 1.2 pF), and a wider start device too (5.56 ns).
 The kick was cut from 0.6 pF to 0.22 pF, which settles the mirrors in 4.50 ns at worst
 and lowers the loop's phase margin to 51.9 degrees at ff_slow_passives (52.0 degrees at

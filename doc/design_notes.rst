@@ -11,7 +11,7 @@ Bias loop ringing after enable
 
 The first cut of bias_gm rang after en rose, because the sense node of the
 constant-gm loop has high gain and nothing set its phase. A zero of 20 kohm and 0.5 pF
-(near 16 MHz) was placed on the sense node. The bias_block bench at tt then showed 1.5 %
+(near 16 MHz) was placed on the sense node. The bias_gm_block bench at tt then showed 1.5 %
 peak-to-peak on ib_lna from 100 to 120 ns after the enable step, and 0.06 % once the
 foot described below was added.
 
@@ -137,7 +137,7 @@ the sense node, overpowers the 4 um PMOS that pulls the gate line to vdd, and th
 clamps on vbase and sense lose to the 40 um core PMOS. An NMOS foot under xndrive,
 gated by en, now opens the loop in power-down. The sleep bench then reads 1.01 uA at
 slow_cold (85 C), and all six wake samples run. The foot also took the ripple of ib_lna
-in bias_block from 1.5 % to 0.06 % at tt.
+in bias_gm_block from 1.5 % to 0.06 % at tt.
 
 A wake that reads fast with the LNA dead
 ----------------------------------------

@@ -3,6 +3,7 @@ import hashlib
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -56,7 +57,10 @@ def device(kind, **params):
         partial = path.with_name(f"{name}.{os.getpid()}.partial.gds")
         command = [python, str(Path(__file__).with_name("pcell.py")), str(partial), kind]
         command += [f"{key}={value}" for key, value in sorted(params.items())]
-        subprocess.run(command, check=True)
+        # the kit's PCell library writes its preprocessed modules under the temporary
+        # folder by fixed names, so each generation gets a folder of its own
+        with tempfile.TemporaryDirectory() as private:
+            subprocess.run(command, check=True, env={**os.environ, "TMPDIR": private})
         library = gdstk.read_gds(str(partial))
         library.rename_cell(library.top_level()[0], name)
         library.write_gds(str(partial))
