@@ -7,7 +7,11 @@ receive chain two-tone intermodulation, 10 and 10.01 GHz
 .param pin_dbm=-40
 .param vtone={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+
+* bond wire and pad of the macro's supply
+rlead supply lead 0.5
+llead lead vdd 1n
 
 * antenna source, two tones behind 50 ohm, pad and ESD pair
 * Both tones start at zero phase, so the operating point is the plain receive state and
@@ -26,10 +30,10 @@ rload out 0 50
 * receive state through kit buffers
 vhi hi 0 {vdd}
 vlo lo 0 0
-xb_bias bias_en hi vdd 0 sg13g2_buf_2
-xb_pchg pchg lo vdd 0 sg13g2_buf_2
-xb_rx rx_on hi vdd 0 sg13g2_buf_2
-xb_tx tx_on lo vdd 0 sg13g2_buf_2
+xb_bias bias_en hi supply 0 sg13g2_buf_2
+xb_pchg pchg lo supply 0 sg13g2_buf_2
+xb_rx rx_on hi supply 0 sg13g2_buf_2
+xb_tx tx_on lo supply 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 

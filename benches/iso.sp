@@ -1,7 +1,11 @@
 transmit state, transmit port to the lna input at 10 GHz
 .include ../circuits/komet_rx.sp
 
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+
+* bond wire and pad of the macro's supply
+rlead supply lead 0.5
+llead lead vdd 1n
 
 * antenna port, pad and ESD pair
 rant ant 0 50
@@ -17,10 +21,10 @@ rload out 0 50
 * transmit state through kit buffers
 vhi hi 0 {vdd}
 vlo lo 0 0
-xb_bias bias_en lo vdd 0 sg13g2_buf_2
-xb_pchg pchg lo vdd 0 sg13g2_buf_2
-xb_rx rx_on lo vdd 0 sg13g2_buf_2
-xb_tx tx_on hi vdd 0 sg13g2_buf_2
+xb_bias bias_en lo supply 0 sg13g2_buf_2
+xb_pchg pchg lo supply 0 sg13g2_buf_2
+xb_rx rx_on lo supply 0 sg13g2_buf_2
+xb_tx tx_on hi supply 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 

@@ -1,7 +1,11 @@
 receive chain noise figure at 10 GHz
 .include ../circuits/komet_rx.sp
 
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+
+* bond wire and pad of the macro's supply
+rlead supply lead 0.5
+llead lead vdd 1n
 
 * antenna source at the corner temperature, scaled to 290 K after the run
 vsrc src 0 dc 0 ac 1
@@ -17,10 +21,10 @@ rload out 0 50 noisy=0
 * receive state through kit buffers
 vhi hi 0 {vdd}
 vlo lo 0 0
-xb_bias bias_en hi vdd 0 sg13g2_buf_2
-xb_pchg pchg lo vdd 0 sg13g2_buf_2
-xb_rx rx_on hi vdd 0 sg13g2_buf_2
-xb_tx tx_on lo vdd 0 sg13g2_buf_2
+xb_bias bias_en hi supply 0 sg13g2_buf_2
+xb_pchg pchg lo supply 0 sg13g2_buf_2
+xb_rx rx_on hi supply 0 sg13g2_buf_2
+xb_tx tx_on lo supply 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 

@@ -1,7 +1,11 @@
 receive chain S-parameters, 0.1 to 40 GHz
 .include ../circuits/komet_rx.sp
 
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+
+* bond wire and pad of the macro's supply
+rlead supply lead 0.5
+llead lead vdd 1n
 
 * antenna port, pad and ESD pair
 vp1 ant 0 dc 0 ac 1 portnum 1 z0 50
@@ -16,10 +20,10 @@ vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 * receive state through kit buffers
 vhi hi 0 {vdd}
 vlo lo 0 0
-xb_bias bias_en hi vdd 0 sg13g2_buf_2
-xb_pchg pchg lo vdd 0 sg13g2_buf_2
-xb_rx rx_on hi vdd 0 sg13g2_buf_2
-xb_tx tx_on lo vdd 0 sg13g2_buf_2
+xb_bias bias_en hi supply 0 sg13g2_buf_2
+xb_pchg pchg lo supply 0 sg13g2_buf_2
+xb_rx rx_on hi supply 0 sg13g2_buf_2
+xb_tx tx_on lo supply 0 sg13g2_buf_2
 
 xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 

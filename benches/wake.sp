@@ -2,7 +2,11 @@ wake-up from sleep, whole macro with the sequencer and a 10 GHz tone
 .include ../circuits/komet_rx.sp
 
 .param tclk=4n
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+
+* bond wire and pad of the macro's supply
+rlead supply lead 0.5
+llead lead vdd 1n
 vddd vddd 0 {vddd}
 
 * clock, reset and requests
@@ -28,10 +32,10 @@ aseq [d_clk d_rst d_rx d_tx] [d_bias d_pchg d_rxon d_txon d_ready] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/komet_rx_seq"] delay=10p
 adac [d_bias d_pchg d_rxon d_txon d_ready] [a_bias a_pchg a_rxon a_txon a_ready] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
-xbo1 bias_en a_bias vdd 0 sg13g2_buf_2
-xbo2 pchg a_pchg vdd 0 sg13g2_buf_2
-xbo3 rx_on a_rxon vdd 0 sg13g2_buf_2
-xbo4 tx_on a_txon vdd 0 sg13g2_buf_2
+xbo1 bias_en a_bias supply 0 sg13g2_buf_2
+xbo2 pchg a_pchg supply 0 sg13g2_buf_2
+xbo3 rx_on a_rxon supply 0 sg13g2_buf_2
+xbo4 tx_on a_txon supply 0 sg13g2_buf_2
 xw1 bias_en 0 cparasitic c=20f
 xw2 pchg 0 cparasitic c=20f
 xw3 rx_on 0 cparasitic c=20f

@@ -12,6 +12,7 @@ xle e1 vss coil l={l_emitter}
 xchoke vdd d2 coil l={l_choke}
 xbias bias_en ib_lna ib_gain ib_fast bias_sense bias_sense vdd vss bias_gm
 xfast ib_fast pchg pc1 pc2 vdd vss fastcharge
+xdecap vdd vss supply_decap
 
 * estimated wire loads, those of the core's inner wiring included, since the core is
 * extracted only in its own configuration
