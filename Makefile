@@ -7,7 +7,7 @@ GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/komet_rx_core.gds
 # magic can't extract isolbox, so these cells are extracted by the project's own script
 EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice build/extracted/komet_rx_core.spice
 
-.PHONY: all test pytest signoff wake-from-transmit crossings iip3 model-plots wake-plot clean
+.PHONY: all test pytest signoff wake-from-transmit crossings iip3 returns model-plots wake-plot clean
 
 all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp $(GDS) $(EXTRACTED)
 
@@ -48,6 +48,11 @@ signoff: all
 # transmit to receive at slow_cold, outside CI, recorded in doc/design_notes.rst
 wake-from-transmit: all
 	signoff sim signoff/komet_rx.toml wake_from_transmit --corner slow_cold --samples 0 --out build/wake_from_transmit
+
+# sp, noise and iso with the returns' R and L from the drawing put into the extracted blocks,
+# outside CI, recorded in doc/layout.rst
+returns: all
+	python3 benches/returns/run_returns.py | tee build/returns.log
 
 # two-tone transient of the transistor chain at tt, outside CI, recorded in doc/datasheet.rst
 iip3: all

@@ -62,9 +62,10 @@ Plan
        kick on the gate line when en rises, and every entry to RECEIVE through
        PRECHARGE.
      - The wake bench prints t_ib_lna_ns, the time after the request from which the
-       LNA current stays within 2 % of final. It reads 30.8 ns at tt, after pchg falls
-       at 20.1 ns, because of the slow tail (R6), and the restart at -40 C is still
-       too slow (R5).
+       LNA current stays within 2 % of final. In the whole run named in the README,
+       blocks extracted, it reads 21.1 to 22.7 ns at the five corners against a
+       precharge release at 20.1 to 20.2 ns, once the loop was compensated (R6, R8)
+       and the start-up mended (R5).
    * - F5
      - nf at slow_hot. An LNA device of Nx = 7 carries about 24 ohm of series noise,
        and the chain reaches 6.2 dB.
