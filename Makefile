@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := trx_switch lna gain_stage
-GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/komet_rx_core.gds
+GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/supply_decap.gds build/gds/komet_rx_core.gds
 # magic can't extract isolbox, so these cells are extracted by the project's own script
 EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice build/extracted/komet_rx_core.spice
 
@@ -29,6 +29,7 @@ build/gds/%.gds: layout/%.py layout/devices.py layout/pcell.py
 	python3 layout/$*.py $@
 
 build/gds/gain_stage.gds: layout/lna.py
+build/gds/supply_decap.gds: layout/trx_switch.py
 
 build/gds/komet_rx_core.gds: layout/komet_rx_core.py $(BLOCKS:%=layout/%.py) layout/devices.py layout/pcell.py
 	python3 layout/komet_rx_core.py $(@D)
