@@ -2,6 +2,7 @@ drawn core with its coils, bias and fast-charge, S-parameters at 10 GHz
 .include ../circuits/komet_rx.sp
 .include ../circuits/bias_gm.sp
 .include ../circuits/fastcharge.sp
+.include ../circuits/supply_decap.sp
 .include ../circuits/coil.sp
 
 vdd supply 0 {vdd}
