@@ -24,24 +24,24 @@ xq8e vbase vbase emit8 vss npn13G2 Nx=1
 xq8f vbase vbase emit8 vss npn13G2 Nx=1
 xq8g vbase vbase emit8 vss npn13G2 Nx=1
 xq8h vbase vbase emit8 vss npn13G2 Nx=1
-xrcore emit8 vss vss rppd w=1u l=2.05u b=0
+xrcore emit8 vss vss rppd w=1u l=2.05u b=0 ; 600 ohm, 100 uA core current with the eight to one
 xq1 sense vbase vss vss npn13G2 Nx=1
 
 * core pmos and gate line driver
 * The loop closes outside the cell (sense to drive), so that a bench can break it.
 * the diode sits on the nmos drain, never on a vbe node
-xpref vbase gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
-xpsense sense gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
-xpdiode gate gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8
-xndrive gate drive drive_foot vss sg13_lv_nmos w=10u l=0.5u ng=2
+xpref vbase gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; unit of every mirror ratio, 100 uA
+xpsense sense gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; equal to xpref, so both branches carry iref
+xpdiode gate gate vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; diode load of the gate line, one unit
+xndrive gate drive drive_foot vss sg13_lv_nmos w=10u l=0.5u ng=2 ; long for gain, pulls iref through xpdiode
 * The driver's foot opens when en is low. Without it the core can hold itself on in
 * power-down (seen at ss and 85 C), because xndrive overpowers the gate line pull-up.
 xnfoot drive_foot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * mirror outputs
-xplna ib_lna gate vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32
-xpgain ib_gain gate vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16
-xpfast ib_fast gate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=80
+xplna ib_lna gate vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32 ; 4 x iref, one tenth of the lna's 4 mA
+xpgain ib_gain gate vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32 ; 4 x iref, one tenth of the gain stage's 4 mA
+xpfast ib_fast gate vdd vdd sg13_lv_pmos w=520u l=0.2u ng=104 ; 13 x iref, both replicas during precharge
 
 * start-up
 * The start device pulls the gate line down until a fifth-size copy of the core current

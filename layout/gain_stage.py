@@ -11,12 +11,16 @@ from lna import EMITTER_PITCH, NPN_LEFT, NPN_RIGHT, npn, mos, precharge, ptap, s
 UNIT_NX = 5
 CIN = 24
 COUT = 14
-RBREF = (0.5, 41.4)
+DECAP = (64, 21)
+RBREF = (0.5, 39.8)
 RB = (0.5, 3.6)
+RE = (4, 0.5)
+RE_UNITS = 10
+RE_PITCH = 5.5
 RLOAD = (4, 2.4)
 ROUT = (1, 3.5)
-CASCODE = (160, 32)
-REFERENCE = (16, 4)
+CASCODE = (400, 100)
+REFERENCE = (40, 10)
 SWITCH = (24, 4)
 DUMMY = (12, 2)
 DRIVER_P = (2, 2)
@@ -28,6 +32,10 @@ WELL_BELOW = 1.9
 WELL_RING = 1.05
 WELL_TAP = 0.15
 NBULAY = 32
+
+# columns where the core's Metal4 crosses the cell, kept free here
+VDD_CROSSING = -1.5
+PCHG_CROSSING = -10.1
 
 
 def isolated_nmos(cell, width, fingers, x, y):
@@ -57,28 +65,24 @@ def isolated_nmos(cell, width, fingers, x, y):
 
 def draw():
     cell = gdstk.Cell("gain_stage")
-    top, bottom = 26.0, -18.5
+    bottom = -18.5
     well_y = 8.5
+    res_y = 20.0
+    top = 24.0
 
-    # main pair and replica in one row: q1 qref1 q2 q3 qref2 q4
+    # hbt row, replicas in the middle: q1 q2 qref1 qref2 q3 q4
     units = []
     x = 0.0
-    for nx in (UNIT_NX, 1, UNIT_NX, UNIT_NX, 1, UNIT_NX):
+    for nx in (UNIT_NX, UNIT_NX, 1, 1, UNIT_NX, UNIT_NX):
         origin = x + NPN_LEFT
         units.append(npn(cell, nx, origin, 0.0))
         x = origin + EMITTER_PITCH * (nx - 1) + NPN_RIGHT
     array_right = x
-    main = [units[0], units[2], units[3], units[5]]
-    replica = [units[1], units[4]]
-    right = array_right + 4.7
-
-    # emitters: one Metal2 line to vss
-    rect(cell, "Metal2", units[0]["span"][0] + 0.05, -0.785, units[-1]["span"][1] - 0.05, 0.77)
-    vss_x = units[-1]["span"][1] - 1.0
-    rect(cell, "Metal3", vss_x - 0.5, bottom + 0.2, vss_x + 0.5, 6.3)
-    for y in (0.0, 6.0, bottom + 0.5):
-        via(cell, vss_x, y, "Metal2" if y == 0.0 else "Metal1", "Metal3", 2, 2)
-    ptap(cell, 0.0, 5.6, array_right, 0.8)
+    main = [units[0], units[1], units[4], units[5]]
+    replica = [units[2], units[3]]
+    riser_x = array_right + 2.2
+    right = riser_x + 22.0
+    ptap(cell, 0.0, 5.6, riser_x + 0.5, 0.8)
 
     # collectors and bases: main on Metal2 bars, replica on Metal3
     for sign in (1, -1):
@@ -96,21 +100,55 @@ def draw():
         rect(cell, "Metal3", replica[0]["centre"] - 0.3, sign * 2.8 - 0.3, replica[1]["centre"] + 0.3, sign * 2.8 + 0.3)
     rect(cell, "Metal2", units[0]["span"][0], 3.9, units[-1]["span"][1], 4.9)
 
-    # cascode and reference nmos side by side over the row
-    cascode_x = array_right / 2 - (0.51 * CASCODE[1] + 0.3 + 2 * WELL_MARGIN) / 2
-    cascode = isolated_nmos(cell, CASCODE[0], CASCODE[1], cascode_x, well_y)
-    reference_x = cascode["outline"][2] + 2.0 + WELL_RING
+    # emitters: each main unit stacked up to one Metal4 plate that runs under the decap
+    # to the degeneration row, with the decap's vss plate on Metal5 over it
+    for unit in main:
+        via(cell, unit["centre"], 0.0, "Metal2", "Metal4", 16, 2)
+    plate = (units[0]["span"][0] - 0.3, -1.5, units[-1]["span"][1] + 0.3, res_y - 0.05)
+    rect(cell, "Metal4", *plate)
+
+    # replica emitters down between the two replicas, onto their own resistor
+    rect(cell, "Metal2", replica[0]["centre"], -0.785, replica[1]["centre"], 0.77)
+    tail_x = (replica[0]["centre"] + replica[1]["centre"]) / 2
+    via(cell, tail_x, 0.0, "Metal1", "Metal2", 1, 2)
+    tail_y = -6.6
+    rect(cell, "Metal1", tail_x - 0.4, tail_y + RE[1] + 0.13, tail_x + 0.4, 0.3)
+    place(cell, device("rppd", w=um(RE[0]), l=um(RE[1]), b=0), tail_x - RE[0] / 2, tail_y)
+    rect(cell, "Metal1", tail_x - 1.5, bottom + 0.5, tail_x + 1.5, tail_y - 0.13)
+
+    # degeneration row, its emitter ends stacked onto the plate and its vss ends up to
+    # the vss landing on TopMetal2 at the top edge
+    # The heads are widened on Metal1 away from the body, so that two and three rows of
+    # cuts fit, because single rows would add about 1 ohm to the 5 ohm.
+    res_x = [6.0 + RE_PITCH * k for k in range(RE_UNITS)]
+    vss_y = res_y + RE[1] + 0.9
+    for x in res_x:
+        place(cell, device("rppd", w=um(RE[0]), l=um(RE[1]), b=0), x, res_y)
+        rect(cell, "Metal1", x + 0.02, res_y - 1.2, x + RE[0] - 0.02, res_y - 0.13)
+        rect(cell, "Metal1", x + 0.02, res_y + RE[1] + 0.13, x + RE[0] - 0.02, vss_y + 0.7)
+        via(cell, x + RE[0] / 2, res_y - 0.6, "Metal1", "Metal4", 6, 2)
+        via(cell, x + RE[0] / 2, vss_y, "Metal1", "TopMetal2", 6, 3, vt1_columns=2, vt1_rows=2)
+    rect(cell, "Metal1", res_x[0], vss_y + 0.4, riser_x + 0.5, vss_y + 0.7)
+    landing = (res_x[0] - 0.5, vss_y - 1.0, res_x[-1] + RE[0] + 0.5, top)
+    rect(cell, "TopMetal2", *landing)
+
+    # cascode pair side by side, reference on the left, one finger width
+    reference_x = 2.0
     reference = isolated_nmos(cell, REFERENCE[0], REFERENCE[1], reference_x, well_y)
+    cascode_x = reference["outline"][2] + 2.0 + WELL_RING
+    cascode = isolated_nmos(cell, CASCODE[0], CASCODE[1], cascode_x, well_y)
     for x in (cascode_x + 3.0, cascode["outline"][2] - 4.0):
         via(cell, x, cascode["body"], "Metal1", "Metal2", 4, 1)
         rect(cell, "Metal2", x - 1.0, 3.9, x + 1.0, cascode["body"] + 0.2)
     body_x = reference_x + 2.0
     via(cell, body_x, reference["body"], "Metal1", "Metal3", 2, 1)
     rect(cell, "Metal3", body_x - 0.5, 2.5, body_x + 0.5, reference["body"] + 0.2)
-    rect(cell, "Metal3", replica[1]["centre"], 2.5, body_x + 0.5, 3.1)
+    rect(cell, "Metal3", body_x - 0.5, 2.5, replica[0]["centre"], 3.1)
 
-    for box in (cascode, reference):
-        gate_x = (box["first"] + box["last"]) / 2
+    # gates to vdd, each in a gap of the degeneration row
+    gates = {id(reference): 4.5, id(cascode): res_x[3] + RE[0] + (RE_PITCH - RE[0]) / 2}
+    for box in (reference, cascode):
+        gate_x = gates[id(box)]
         via(cell, gate_x, box["gate"], "Metal1", "Metal2", 1, 1)
         via(cell, gate_x + 1.0, box["ring"], "Metal1", "Metal2", 1, 1)
         rect(cell, "Metal2", gate_x - 0.15, box["gate"] - 0.1, gate_x + 0.15, top)
@@ -124,61 +162,86 @@ def draw():
         rect(cell, "Metal1", gate_x + 0.85, box["ring"], gate_x + 1.15, tap_y + 0.5)
         cell.add(gdstk.rectangle((gate_x + 0.26, tap_y - 0.65), (gate_x + 1.74, tap_y + 0.5), layer=NBULAY))
 
-    # d2: cascode drain out to the left, load, cout and the choke pin
-    d2_x = 6.0
-    rect(cell, "Metal2", d2_x - 0.5, cascode["drain"] - 0.35, cascode["first"], cascode["drain"] + 0.35)
-    cout_x, cout_y = 9.0, 7.6
-    place(cell, device("cmim", w=um(COUT), l=um(COUT)), cout_x, cout_y)
-    rect(cell, "TopMetal1", d2_x - 1.0, cascode["drain"] - 1.0, cout_x + 1.0, cascode["drain"] + 1.0)
+    # decap over the hbt row and the cascode pair: TopMetal1 plate to the vdd bar at its
+    # west end, Metal5 plate to the vss ends of the degeneration row
+    decap_x, decap_y = plate[0] + 0.6, -3.0
+    place(cell, device("cmim", w=um(DECAP[0]), l=um(DECAP[1])), decap_x, decap_y)
+    strap = (decap_x + 0.07, decap_x + 1.8)
+    rect(cell, "TopMetal1", strap[0], decap_y + DECAP[1] - 2.0, strap[1], top)
+    via(cell, sum(strap) / 2, top - 0.5, "Metal2", "TopMetal1", 1, 2)
+    rect(cell, "Metal5", decap_x - 0.6, decap_y + DECAP[1], res_x[-1] + RE[0], vss_y + 0.5)
+
+    # vss riser on the east side of the row: bottom ties, hbt ties and the degeneration row
+    rect(cell, "Metal3", riser_x - 0.5, bottom + 0.2, riser_x + 0.5, vss_y + 0.8)
+    for y in (bottom + 0.5, 6.0, vss_y + 0.55):
+        via(cell, riser_x, y, "Metal1", "Metal3", 2, 1)
+
+    # d2: cascode drain out east to the load, cout and the choke pin
+    d2_x = riser_x + 2.5
+    rect(cell, "Metal2", cascode["first"], cascode["drain"] - 0.35, d2_x + 1.0, cascode["drain"] + 0.35)
     via(cell, d2_x, cascode["drain"], "Metal2", "TopMetal2", 2, 2)
     rect(cell, "TopMetal2", d2_x - 1.0, cascode["drain"] - 1.0, d2_x + 1.0, top)
-    load_y = 14.5
-    place(cell, device("rppd", w=um(RLOAD[0]), l=um(RLOAD[1]), b=0), 3.0, load_y)
-    via(cell, 5.0, load_y - 0.28, "Metal1", "Metal2", 4, 1)
-    rect(cell, "Metal2", 4.6, cascode["drain"], d2_x, load_y - 0.1)
-    rect(cell, "Metal1", 4.0, load_y + RLOAD[1] + 0.13, 5.0, top - 0.2)
-    via(cell, 4.5, top - 0.5, "Metal1", "Metal2", 2, 1)
+    load_x, load_y = d2_x - RLOAD[0] / 2, cascode["drain"] + 2.2
+    place(cell, device("rppd", w=um(RLOAD[0]), l=um(RLOAD[1]), b=0), load_x, load_y)
+    rect(cell, "Metal2", d2_x - 1.0, cascode["drain"], d2_x + 1.0, load_y - 0.1)
+    via(cell, d2_x, load_y - 0.28, "Metal1", "Metal2", 4, 1)
+    rect(cell, "Metal1", d2_x - 1.0, load_y + RLOAD[1] + 0.13, d2_x + 1.0, top - 0.1)
+    via(cell, d2_x, top - 0.5, "Metal1", "Metal2", 4, 2)
+    cout_x, cout_y = d2_x + 3.5, 6.0
+    place(cell, device("cmim", w=um(COUT), l=um(COUT)), cout_x, cout_y)
+    rect(cell, "TopMetal1", d2_x - 1.0, cascode["drain"] - 1.0, cout_x + 1.0, cascode["drain"] + 1.0)
 
-    # out: shunt resistor from the vss row, pin on the top edge
-    place(cell, device("rppd", w=um(ROUT[0]), l=um(ROUT[1]), b=0), 1.0, 7.6)
-    rect(cell, "Metal1", 1.02, 6.2, 1.98, 7.47)
-    out_y = 7.6 + ROUT[1] + 0.28
-    via(cell, 1.5, out_y, "Metal1", "Metal5", 2, 1)
-    rect(cell, "Metal5", 1.0, out_y - 0.4, cout_x, out_y + 0.4)
-    rect(cell, "Metal5", cout_x + 3.0, cout_y + COUT, cout_x + 5.0, top)
-    via(cell, cout_x + 4.0, top - 1.2, "Metal5", "TopMetal2", 2, 2)
-    rect(cell, "TopMetal2", cout_x + 3.0, top - 2.5, cout_x + 5.0, top)
+    # out: cout's Metal5 up to the pin, shunt resistor below to the riser
+    out_x = cout_x + COUT - 2.0
+    rect(cell, "Metal5", out_x - 1.0, cout_y + COUT, out_x + 1.0, top - 0.5)
+    via(cell, out_x, top - 1.0, "Metal5", "TopMetal2", 2, 2)
+    rect(cell, "TopMetal2", out_x - 1.0, top - 2.8, out_x + 1.0, top)
+    shunt_x, shunt_y = cout_x + 2.0, -2.0
+    place(cell, device("rppd", w=um(ROUT[0]), l=um(ROUT[1]), b=0), shunt_x, shunt_y)
+    via(cell, shunt_x + ROUT[0] / 2, shunt_y + ROUT[1] + 0.28, "Metal1", "Metal5", 2, 1)
+    rect(cell, "Metal5", shunt_x - 0.2, shunt_y + ROUT[1], shunt_x + 1.2, cout_y)
+    rect(cell, "Metal1", riser_x - 0.5, shunt_y - 0.43, shunt_x + ROUT[0] - 0.02, shunt_y - 0.13)
+    via(cell, riser_x, shunt_y - 0.28, "Metal1", "Metal3", 2, 1)
 
-    # bias: long reference resistor under the row, ibias up the right side
+    # bias: long reference resistor under the row, ibias down the west side on Metal3
     b2_y, rbase_y = -4.4, -2.8
-    long_x, long_y = replica[1]["centre"] + 2.5, -8.0
-    place(cell, device("rppd", w=um(RBREF[0]), l=um(RBREF[1]), b=0), long_x, long_y, rotation=1.5707963267948966)
-    far_x = long_x - RBREF[1] - 0.28
+    long_x, long_y = 1.8, -8.0
+    place(cell, device("rppd", w=um(RBREF[0]), l=um(RBREF[1]), b=0), long_x, long_y, rotation=-1.5707963267948966)
+    far_x = long_x + RBREF[1] + 0.28
     rect(cell, "Metal3", replica[0]["centre"] - 0.3, rbase_y - 0.3, far_x + 0.5, rbase_y + 0.3)
-    rect(cell, "Metal3", far_x - 0.5, long_y + 0.1, far_x + 0.5, rbase_y + 0.3)
-    via(cell, far_x, long_y + 0.25, "Metal1", "Metal3", 1, 1)
-    rect(cell, "Metal3", replica[0]["centre"] - 0.3, rbase_y - 0.3, replica[1]["centre"] + 0.3, rbase_y + 0.3)
+    rect(cell, "Metal3", far_x - 0.5, long_y - 0.4, far_x + 0.5, rbase_y + 0.3)
+    via(cell, far_x, long_y - 0.25, "Metal1", "Metal3", 1, 1)
 
-    ibias_x = right - 1.0
-    via(cell, long_x + 0.28, long_y + 0.25, "Metal1", "Metal4", 1, 1)
-    rect(cell, "Metal4", long_x, long_y - 0.25, ibias_x + 0.5, long_y + 0.75)
-    rect(cell, "Metal4", ibias_x - 0.5, bottom, ibias_x + 0.5, reference["drain"] + 0.5)
-    rect(cell, "Metal2", reference["first"], reference["drain"] - 0.35, ibias_x + 0.5, reference["drain"] + 0.35)
-    via(cell, ibias_x, reference["drain"], "Metal2", "Metal4", 2, 2)
+    ibias_x = 1.0
+    near_x = long_x - 0.28
+    via(cell, near_x, long_y - 0.25, "Metal1", "Metal3", 1, 1)
+    rect(cell, "Metal3", ibias_x - 0.4, bottom + 1.6, ibias_x + 0.4, reference["drain"] + 0.35)
+    rect(cell, "Metal3", ibias_x - 0.4, long_y - 0.4, near_x + 0.2, long_y - 0.1)
+    rect(cell, "Metal2", ibias_x - 0.4, reference["drain"] - 0.35, reference["last"], reference["drain"] + 0.35)
+    via(cell, ibias_x, reference["drain"], "Metal2", "Metal3", 1, 2)
 
-    feed_x = array_right + 1.0
-    place(cell, device("rppd", w=um(RB[0]), l=um(RB[1]), b=0), feed_x - RB[0] / 2, -12.0)
-    via(cell, feed_x, -12.28, "Metal1", "Metal4", 1, 1)
-    rect(cell, "Metal4", feed_x - 0.3, -12.6, feed_x + 0.3, long_y)
-    via(cell, feed_x, -12.0 + RB[1] + 0.28, "Metal1", "Metal2", 1, 1)
-    rect(cell, "Metal2", feed_x - 0.3, -12.0 + RB[1], feed_x + 0.3, b2_y)
+    # The pin stands east of the core's vss crossing, because the core runs ib_gain from
+    # the pin along the cell's bottom edge towards its east end.
+    pin_x = 24.0
+    rect(cell, "Metal3", ibias_x - 0.4, bottom + 1.6, pin_x + 0.4, bottom + 2.4)
+    rect(cell, "Metal3", pin_x - 0.4, bottom + 0.2, pin_x + 0.4, bottom + 2.4)
+    via(cell, pin_x, bottom + 0.5, "Metal3", "Metal4", 1, 2)
+    rect(cell, "Metal4", pin_x - 0.4, bottom, pin_x + 0.4, bottom + 1.0)
+
+    feed_x = ibias_x + 1.5
+    feed_y = -14.5
+    place(cell, device("rppd", w=um(RB[0]), l=um(RB[1]), b=0), feed_x - RB[0] / 2, feed_y)
+    via(cell, feed_x, feed_y - 0.28, "Metal1", "Metal3", 1, 1)
+    rect(cell, "Metal3", ibias_x - 0.4, feed_y - 0.5, feed_x + 0.2, feed_y - 0.1)
+    via(cell, feed_x, feed_y + RB[1] + 0.28, "Metal1", "Metal2", 1, 1)
+    rect(cell, "Metal2", feed_x - 0.3, feed_y + RB[1], feed_x + 0.3, b2_y)
 
     # precharge switch on the b2 line, cin and i2 on the left edge
     block_x = -9.0
     source_line, input_line, vdd_line, tie = precharge(
         cell, block_x, b2_y - 0.3, top, SWITCH, DUMMY, DRIVER_P, DRIVER_N)
     rect(cell, "Metal2", block_x - 3.0, b2_y - 0.5, right, b2_y + 0.5)
-    rect(cell, "Metal2", vdd_line - 0.4, top - 1.0, reference["outline"][2], top)
+    rect(cell, "Metal2", vdd_line - 0.4, top - 1.0, d2_x + 1.0, top)
     via(cell, vdd_line, top - 0.5, "Metal1", "Metal2", 2, 1)
 
     cin_x = block_x - 3.0 - CIN - 0.6
@@ -197,16 +260,21 @@ def draw():
     via(cell, tie[0], bottom + 0.5, "Metal1", "Metal4", 2, 2)
     rect(cell, "Metal4", tie[0] - 0.5, bottom + 0.2, tie[0] + 0.5, tie[1] + 0.3)
 
-    # ports
+    # ports; the bottom vss comes first, because the core ties its strap to the first one
+    label(cell, "Metal1", "vss", left + 1.0, bottom + 0.5)
+    label(cell, "TopMetal2", "vss", (landing[0] + landing[2]) / 2, top - 0.5)
     label(cell, "TopMetal2", "i2", left + 0.5, b2_y)
     label(cell, "TopMetal2", "d2", d2_x, top - 0.5)
-    label(cell, "TopMetal2", "out", cout_x + 4.0, top - 0.5)
+    label(cell, "TopMetal2", "out", out_x, top - 0.5)
     label(cell, "Metal2", "b2", right - 0.3, b2_y)
-    label(cell, "Metal4", "ibias", ibias_x, bottom + 0.3)
+    label(cell, "Metal4", "ibias", pin_x, bottom + 0.3)
     label(cell, "Metal2", "pc2", source_line, top - 0.3)
     label(cell, "Metal1", "pchg", input_line, top - 0.3)
-    label(cell, "Metal2", "vdd", vdd_line + 1.0, top - 0.5)
-    label(cell, "Metal1", "vss", left + 1.0, bottom + 0.5)
+    label(cell, "Metal2", "vdd", VDD_CROSSING, top - 0.5)
+
+    # probed nets
+    label(cell, "Metal2", "cmain", units[0]["span"][0] + 0.5, 4.4)
+    label(cell, "Metal4", "emitter", plate[0] + 0.5, plate[1] + 0.5)
     return cell
 
 

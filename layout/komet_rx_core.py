@@ -19,7 +19,7 @@ STACK_GAP = 2.0           # lna top to gain stage bottom
 PCHG_JOG = 2.3
 STRAP_WIDTH = 2.0
 EDGE_GAP = 0.25           # east pins stand out past the blocks by this and one via
-GAIN_VDD_ROW = 30.0       # crossings of the gain stage, in its own x, where its Metal4 is free
+GAIN_VDD_ROW = -1.5       # crossings of the gain stage, in its own x, where its Metal4 is free
 GAIN_VSS_ROW = 20.0
 GAIN_PCHG_ROW = -10.1
 

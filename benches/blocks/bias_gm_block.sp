@@ -10,8 +10,9 @@ xqlna2 lna lna 0 0 npn13G2 Nx=1
 xqlna3 lna lna 0 0 npn13G2 Nx=1
 xqlna4 lna lna 0 0 npn13G2 Nx=1
 vmgain ib_gain gain 0
-xqgain1 gain gain 0 0 npn13G2 Nx=1
-xqgain2 gain gain 0 0 npn13G2 Nx=1
+xqgain1 gain gain gain_emitter 0 npn13G2 Nx=1
+xqgain2 gain gain gain_emitter 0 npn13G2 Nx=1
+xregain gain_emitter 0 0 rppd w=4u l=0.5u b=0
 vmfast ib_fast fast 0
 xqfast1 fast fast 0 0 npn13G2 Nx=5
 xqfast2 fast fast 0 0 npn13G2 Nx=5

@@ -7,7 +7,7 @@ vpchg pchg_source 0 pwl(0 0 2n 0 3n {vdd})
 rpchg pchg_source pchg 200
 
 * ib_fast as a ptat source that runs out of compliance over the last 0.15 V below vdd
-bifast vdd source_out i=1m*(temper+273.15)/300.15*min(1, max(0, (v(vdd) - v(source_out))/0.15))
+bifast vdd source_out i=1.3m*(temper+273.15)/300.15*min(1, max(0, (v(vdd) - v(source_out))/0.15))
 xwo source_out 0 cparasitic c=100f
 vfast source_out ib_fast 0
 
@@ -31,11 +31,21 @@ xl6 lna_base lna_base lna_emitter 0 npn13G2 Nx=5
 xl7 lna_base lna_base lna_emitter 0 npn13G2 Nx=5
 xl8 lna_base lna_base lna_emitter 0 npn13G2 Nx=5
 xle lna_emitter 0 coil l={l_emitter}
-bgain vdd gain_base i=2m*(temper+273.15)/300.15
-xg1 gain_base gain_base 0 0 npn13G2 Nx=5
-xg2 gain_base gain_base 0 0 npn13G2 Nx=5
-xg3 gain_base gain_base 0 0 npn13G2 Nx=5
-xg4 gain_base gain_base 0 0 npn13G2 Nx=5
+bgain vdd gain_base i=4m*(temper+273.15)/300.15
+xg1 gain_base gain_base gain_emitter 0 npn13G2 Nx=5
+xg2 gain_base gain_base gain_emitter 0 npn13G2 Nx=5
+xg3 gain_base gain_base gain_emitter 0 npn13G2 Nx=5
+xg4 gain_base gain_base gain_emitter 0 npn13G2 Nx=5
+xge1 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge2 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge3 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge4 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge5 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge6 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge7 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge8 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge9 gain_emitter 0 0 rppd w=4u l=0.5u b=0
+xge10 gain_emitter 0 0 rppd w=4u l=0.5u b=0
 
 .control
 tran 10p 40n

@@ -1,10 +1,10 @@
 gain stage into 50 ohm, fed like the lna output
 vsup vdd 0 {vdd}
 
-* ptat bias, 200 ua at 27 c
+* ptat bias, 400 uA at 27 C
 * the temperature reaches the current through a resistor, because a source value cannot use temper
 vptat ptat 0 1
-rptat ptat 0 r={300.15/(200u*(temper+273.15))}
+rptat ptat 0 r={300.15/(400u*(temper+273.15))}
 fbias_sp vdd ibias_sp vptat -1
 fbias_noise vdd ibias_noise vptat -1
 fbias_pchg vdd ibias_pchg vptat -1
@@ -19,7 +19,8 @@ xrsrc_sp vdd i2_sp 0 rppd w=4u l=0.85u b=0
 vchoke vdd dchoke 0
 xchoke_sp dchoke d2_sp coil l=1n
 vp2 out_sp 0 dc 0 ac 0 portnum 2 z0 50
-xsp i2_sp b2_sp d2_sp out_sp ibias_sp pc2 low vdd 0 gain_stage
+vsupply_sp vdd vdd_sp 0
+xsp i2_sp b2_sp d2_sp out_sp ibias_sp pc2 low vdd_sp 0 gain_stage
 
 * noise, the same source as a resistor and a noiseless load
 vsrc src 0 dc 0 ac 1
@@ -40,17 +41,19 @@ xpchg i2_pchg b2_pchg d2_pchg out_pchg ibias_pchg pc2_pchg vdd vdd 0 gain_stage
 
 .control
 op
-let ic_main = @q.xsp.xq1.qnpn13g2[ic] + @q.xsp.xq2.qnpn13g2[ic] + @q.xsp.xq3.qnpn13g2[ic] + @q.xsp.xq4.qnpn13g2[ic]
+* the cascode carries the main collector current, which the load and choke take from vdd
+let ic_main = i(vchoke) + i(vsupply_sp)
 let i_ref = abs(i(vptat))
-let kelvin = i_ref*300.15/200u
+let kelvin = i_ref*300.15/400u
 set kelvin = "$&kelvin"
 let ic_main_ma = ic_main*1e3
 let ic_ratio = ic_main/(10*i_ref)
-let vce_main = v(xsp.cmain)
-let vbe_main = v(b2_sp)
+let vce_main = v(xsp.cmain) - v(xsp.emitter)
+let ve_main = v(xsp.emitter)
+let vbe_main = v(b2_sp) - v(xsp.emitter)
 let v_ibias = v(ibias_sp)
 let choke_ma = i(vchoke)*1e3
-print ic_main_ma ic_ratio vce_main vbe_main v_ibias choke_ma
+print ic_main_ma ic_ratio vce_main ve_main vbe_main v_ibias choke_ma
 
 * switch resistance and base node capacitance at 100 mhz
 ac lin 1 100e6 100e6
