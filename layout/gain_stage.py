@@ -68,7 +68,7 @@ def draw():
     bottom = -18.5
     well_y = 8.5
     res_y = 20.0
-    top = 24.0
+    top = 26.0
 
     # hbt row, replicas in the middle: q1 q2 qref1 qref2 q3 q4
     units = []
@@ -168,7 +168,19 @@ def draw():
     place(cell, device("cmim", w=um(DECAP[0]), l=um(DECAP[1])), decap_x, decap_y)
     strap = (decap_x + 0.07, decap_x + 1.8)
     rect(cell, "TopMetal1", strap[0], decap_y + DECAP[1] - 2.0, strap[1], top)
-    via(cell, sum(strap) / 2, top - 0.5, "Metal2", "TopMetal1", 1, 2)
+    east = decap_x + DECAP[0] - 2.5
+    rect(cell, "TopMetal1", east, decap_y + DECAP[1] - 2.0, east + 2.43, top)
+
+    # vdd on TopMetal1 along the top edge, under the vss landing, from the decap's two ends
+    # to the load, with the cascode gate dropping to it in every gap of the degeneration row
+    vdd_bar = top - 1.85
+    rect(cell, "TopMetal1", strap[0], vdd_bar, riser_x + 5.5, top)
+    gaps = [x + RE[0] + (RE_PITCH - RE[0]) / 2 for x in res_x[1:-1]]
+    for x in gaps:
+        via(cell, x, cascode["gate"], "Metal1", "Metal2", 1, 1)
+        rect(cell, "Metal2", x - 0.6, cascode["gate"] - 0.1, x + 0.6, top)
+        via(cell, x, top - 0.9, "Metal2", "TopMetal1", 2, 3)
+    via(cell, sum(strap) / 2, top - 0.9, "Metal2", "TopMetal1", 1, 3)
     rect(cell, "Metal5", decap_x - 0.6, decap_y + DECAP[1], res_x[-1] + RE[0], vss_y + 0.5)
 
     # vss riser on the east side of the row: bottom ties, hbt ties and the degeneration row
@@ -186,7 +198,7 @@ def draw():
     rect(cell, "Metal2", d2_x - 1.0, cascode["drain"], d2_x + 1.0, load_y - 0.1)
     via(cell, d2_x, load_y - 0.28, "Metal1", "Metal2", 4, 1)
     rect(cell, "Metal1", d2_x - 1.0, load_y + RLOAD[1] + 0.13, d2_x + 1.0, top - 0.1)
-    via(cell, d2_x, top - 0.5, "Metal1", "Metal2", 4, 2)
+    via(cell, d2_x, top - 0.9, "Metal1", "TopMetal1", 4, 3, vt1_columns=2, vt1_rows=2)
     cout_x, cout_y = d2_x + 3.5, 6.0
     place(cell, device("cmim", w=um(COUT), l=um(COUT)), cout_x, cout_y)
     rect(cell, "TopMetal1", d2_x - 1.0, cascode["drain"] - 1.0, cout_x + 1.0, cascode["drain"] + 1.0)
