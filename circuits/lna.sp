@@ -18,20 +18,25 @@ xq8 o1 base e1 vss npn13G2 Nx=5
 * load, 68 ohm, at most 0.35 V drop at 85 C
 xrl vdd o1 vss rppd w=12u l=2.85u
 
+* local decoupling over the load, 2.2 pF in two pieces around the load's vdd contact
+xcdec1 vdd vss cap_cmim w=66.8u l=18.8u ; closes the load's rf current inside the cell
+xcdec2 vdd vss cap_cmim w=9.6u l=18.8u ; beside the contact
+
 * feedback, 660 ohm and 0.3 pF
 xrf o1 feedback vss rppd w=2u l=4.8u
 xcf feedback base cap_cmim w=14u l=14u
 
 * bias mirror, ratio 10
-* the reference emitter resistor is ten times the series loss of the 80 pH emitter coil,
-* so it must follow any change of that coil
+* the reference emitter resistor is ten times the series loss of the emitter coil, so it
+* must follow any change of that coil. The coil is 67.5 pH, since the drawn route from
+* the emitters to e1 adds about 12.5 pH of the 80 pH.
 xrb ibias base vss rppd w=1u l=2.05u
 xrbr ibias reference_base vss rppd w=1u l=22.8u
 xqr1 ibias reference_base reference_emitter vss npn13G2 Nx=1
 xqr2 ibias reference_base reference_emitter vss npn13G2 Nx=1
 xqr3 ibias reference_base reference_emitter vss npn13G2 Nx=1
 xqr4 ibias reference_base reference_emitter vss npn13G2 Nx=1
-xre reference_emitter vss vss rsil w=4u l=1.6u
+xre reference_emitter vss vss rsil w=4u l=1.14u ; 4.24 ohm
 
 * precharge gate drive
 xmn1 pchg_n pchg vss vss sg13_lv_nmos w=2u l=0.13u

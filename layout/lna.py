@@ -5,6 +5,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import METALS, device, label, place, rect, write  # noqa: E402
+from trx_switch import stack  # noqa: E402
 
 # device sizes in um, as in circuits/lna.sp
 UNIT_NX = 5
@@ -14,11 +15,12 @@ RL = (12, 2.85)
 RF = (2, 4.8)
 RB = (1, 2.05)
 RBR = (1, 22.8)
-RE = (4, 1.6)
+RE = (4, 1.14)
 SWITCH = (20, 10)
 DUMMY = (10, 5)
 DRIVER_P = (4, 2)
 DRIVER_N = (2, 1)
+DECAP = ((66.8, 18.8), (9.6, 18.8))
 
 # npn13G2 outline (pSD) around its first emitter, and the emitter pitch
 NPN_LEFT, NPN_RIGHT = 3.35, 3.35
@@ -170,7 +172,7 @@ def precharge(cell, x0, y0, top, switch, dummy, driver_p, driver_n):
 
 def draw():
     cell = gdstk.Cell("lna")
-    top, bottom = 17.5, -18.5
+    top, bottom = 23.0, -18.5
     rows = ((0.0, False), (-NPN_BELOW * 2, True))
     row_a, row_b = rows[0][0], rows[1][0]
     base_y = (row_a + row_b) / 2
@@ -223,14 +225,14 @@ def draw():
     via(cell, reference_base_x, row_a - 1.55, "Metal1", "Metal3", 1, 2)
     via(cell, base_x, base_y, "Metal2", "Metal3", 1, 2)
 
-    # emitters: e1 stacked straight up to a TopMetal2 plate, the reference pairs on Metal3
+    # emitters: e1 stacked straight up to one TopMetal2 plate over the array and down to the
+    # pin, the reference pairs on Metal3
     for pair in (left_pair, right_pair):
         for unit in pair:
             for index, (y, _) in enumerate(rows):
-                via(cell, unit[index]["centre"], y, "Metal2", "TopMetal2", 16, 2)
-    for y, _ in rows:
-        rect(cell, "TopMetal2", 0, y - 1.05, array_right, y + 1.05)
-    rect(cell, "TopMetal2", array_right / 2 - 7, bottom, array_right / 2 + 7, row_a)
+                via(cell, unit[index]["centre"], y, "Metal2", "TopMetal2", 16, 2,
+                    vt1_columns=7, vt1_rows=2, vt2_columns=3, vt2_rows=1)
+    rect(cell, "TopMetal2", 0, bottom, array_right, row_a + 1.05)
     for y, flip in rows:
         low, high = (-0.77, 0.785) if flip else (-0.785, 0.77)
         rect(cell, "Metal2", reference[0][0]["centre"] - 0.925, y + low,
@@ -273,7 +275,22 @@ def draw():
     rect(cell, "Metal2", load_x + 4.0, row_a + 1.0, load_x + 8.0, 6.42)
     rect(cell, "Metal1", load_x + 4.0, 6.6 + RL[1] + 0.13, load_x + 8.0, top)
     via(cell, load_x + 6.0, top - 1.0, "Metal1", "Metal2", 4, 2)
-    ptap(cell, load_x + RL[0] + 1.5, 7.0, 1.0, 2.0)
+    # decoupling over the load and the bias, its top plate (vdd) on the load's contact
+    # through a gap between two pieces and its bottom plate (vss) on ties at both ends
+    left_piece, right_piece = DECAP
+    decap_x, decap_y = -14.0, 2.8
+    gap = (load_x + 4.0, load_x + 8.0)
+    place(cell, device("cmim", w=um(left_piece[0]), l=um(left_piece[1])), decap_x, decap_y)
+    place(cell, device("cmim", w=um(right_piece[0]), l=um(right_piece[1])), gap[1] + 1.6, decap_y)
+    stack(cell, "Metal1", "TopMetal1", gap[0] + 0.1, 10.5, gap[1] - 0.1, decap_y + left_piece[1] - 1.0)
+    rect(cell, "TopMetal1", decap_x + left_piece[0] - 1.0, decap_y + 1.0, gap[1] + 2.6, decap_y + left_piece[1] - 1.0)
+    rect(cell, "Metal5", decap_x + left_piece[0], decap_y - 0.6, gap[1] + 1.6, 9.8)
+    tie_x = gap[1] + 5.5
+    ptap(cell, tie_x, 5.5, 5.8, 8.5)
+    stack(cell, "Metal1", "Metal5", tie_x + 0.1, 5.6, tie_x + 5.7, 13.9)
+    ptap(cell, 0.5, 7.5, 26.5, 1.5)
+    stack(cell, "Metal1", "Metal5", 0.6, 7.58, 26.9, 8.92)
+    stack(cell, "Metal1", "Metal5", 1.0, 6.08, 26.9, 6.92)
 
     # o1 riser, feedback resistor and cf on the right
     rect(cell, "Metal3", riser_x - 1.0, row_b - 4.9, riser_x + 1.0, 16.5)
@@ -307,7 +324,8 @@ def draw():
     left = cin_x - 6.0
     place(cell, device("cmim", w=um(CIN), l=um(CIN)), cin_x, cin_y)
     rect(cell, "Metal5", cin_x + CIN, base_y - 0.95, block_x - 1.0, base_y + 0.95)
-    via(cell, block_x - 2.0, base_y, "Metal2", "Metal5", 2, 2)
+    # the base current comes down from cin's plate here, so the stack gets many cuts
+    stack(cell, "Metal2", "Metal5", cin_x + CIN + 0.7, base_y - 0.95, block_x - 0.1, base_y + 0.95)
     rect(cell, "TopMetal1", left + 1.0, base_y - 4.0, cin_x + 2.0, base_y + 4.0)
     via(cell, left + 3.0, base_y, "TopMetal1", "TopMetal2", 1, 1, vt2_columns=2, vt2_rows=4)
     rect(cell, "TopMetal2", left, base_y - 3.0, left + 4.5, base_y + 3.0)

@@ -32,6 +32,15 @@ RETURN_LENGTH = 60
 BUSES = ["vss", "off", "on", "vdd"]  # outward from the resistors
 BUS_PITCH = 2.0
 BUS_WIDTH = 1.0
+RISE_REACH = 3.7          # rf spines stacked on past the row, short of the dc return's contact
+CHANNEL_REACH = 1.5       # and into the channel, short of the other row's spine
+TRUNK = 8.0
+ANT_OVERHANG = 1.15       # ant's top metals over its own combs, for a second TopVia2 column
+TRUNK_FEED = 8.0
+RETURN_TOP = 20.0         # vss plate east of the receive shunt, over the channel
+RETURN_BOTTOM = -6.5
+VDD_RISER = 2.5           # the vdd riser's inner edge, in from the east edge
+CUT_GAP = 0.2             # keeps two fills' cuts apart where their metals join
 
 # cut: lower metal, upper metal, size, space, metal margin
 VIAS = {"Via1": ("Metal1", "Metal2", 0.19, 0.29, 0.06), "Via2": ("Metal2", "Metal3", 0.19, 0.29, 0.06),
@@ -207,9 +216,28 @@ def inverter(cell, x, bus, side):
     via(cell, "Metal2", "Metal3", x + 0.64, at(2.0))
 
 
-def top_metal(cell, spine):
-    stack(cell, "Metal5", "TopMetal2", *spine)
-    return (spine[0] + spine[2]) / 2
+def rise(cell, x0, x1, low, high, spans):
+    """Carry an rf spine's Metal2 to Metal5 on from low to high. Cuts go only where the
+    row's own spines (spans, in y) have none, a cut's width away from them."""
+    for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        rect(cell, layer, x0, low, x1, high)
+    edges = [low] + [y for span in sorted(spans) for y in (span[0] - CUT_GAP, span[1] + CUT_GAP)] + [high]
+    for start, end in zip(edges[::2], edges[1::2]):
+        if end - start > 0.5:
+            stack(cell, "Metal2", "Metal5", x0, start, x1, end)
+
+
+def shunt_return(cell, rx_vss, tx_vss, east):
+    """Plate from the receive shunt's vss spine to the east edge, where the vss pin is.
+    The transmit shunt's vss spine is carried up into it. Metal2 and Metal4 stop at the
+    vss riser, clear of the vdd riser beside it."""
+    inner = east - VDD_RISER - 1.0
+    for layer, end in (("Metal2", inner), ("Metal3", east), ("Metal4", inner)):
+        rect(cell, layer, rx_vss[0], RETURN_BOTTOM, end, RETURN_TOP)
+    stack(cell, "Metal2", "Metal5", rx_vss[2] + CUT_GAP, RETURN_BOTTOM, inner, RETURN_TOP)
+    stack(cell, "Metal5", "TopMetal1", rx_vss[0], RETURN_BOTTOM, east, RETURN_TOP)
+    rise(cell, tx_vss[0], tx_vss[2], tx_vss[1], RETURN_BOTTOM + 1.0, [(tx_vss[1], tx_vss[3]), (RETURN_BOTTOM, RETURN_TOP)])
+    return (RETURN_BOTTOM + RETURN_TOP) / 2
 
 
 def draw():
@@ -243,13 +271,34 @@ def draw():
     # rf ports on TopMetal2: ant west, rx north, tx south
     (_, bottom), (_, top) = cell.bounding_box()
     bottom, top = bottom - 1, top + 1
-    ant = top_metal(cell, rx_spines[0])
-    top_metal(cell, tx_spines[0])
-    rect(cell, "TopMetal2", west - 1, tx_spines[0][1], ant + 1.25, rx_spines[0][3])
-    rx = top_metal(cell, rx_spines[2])
-    rect(cell, "TopMetal2", rx - 3, rx_spines[2][1], rx + 3, top)
-    tx = top_metal(cell, tx_spines[3])
-    rect(cell, "TopMetal2", tx - 3, bottom, tx + 3, tx_spines[3][3])
+    # The spines carry the arms' current up to TopMetal2 through Via2 to Via4 of 9 ohm a
+    # cut, so each is carried on past its row for more cuts. Past the row, TopMetal1 doubles
+    # each trunk only near its spine, for more TopVia2 cuts, since along the trunk it would
+    # load the port.
+    rx_high = rx_spines[0][3] + RISE_REACH
+    ant_spine, rx_spine, tx_spine = rx_spines[0], rx_spines[2], tx_spines[3]
+    rise(cell, ant_spine[0], ant_spine[2], tx_spines[0][1], rx_high, [spine[1::2] for spine in (ant_spine, tx_spines[0])])
+    stack(cell, "Metal5", "TopMetal2", west - 1, tx_spines[0][1], ant_spine[2] + ANT_OVERHANG, rx_high)
+    ant = (ant_spine[0] + ant_spine[2]) / 2
+
+    rx_low = tx_spines[2][3] + CHANNEL_REACH
+    rise(cell, rx_spine[0], rx_spine[2], rx_low, rx_high, [rx_spine[1::2]])
+    stack(cell, "Metal5", "TopMetal2", rx_spine[0], rx_low, rx_spine[2], rx_high)
+    rx = (rx_spine[0] + rx_spine[2]) / 2
+    row_edge = rx_spine[3] + 1.0
+    rect(cell, "TopMetal2", rx - TRUNK / 2, row_edge, rx + TRUNK / 2, top)
+    rect(cell, "TopMetal1", rx - TRUNK / 2, row_edge, rx + TRUNK / 2, rx_high + TRUNK_FEED)
+    stack(cell, "TopMetal1", "TopMetal2", rx - TRUNK / 2, rx_high + CUT_GAP, rx + TRUNK / 2, rx_high + TRUNK_FEED)
+
+    tx_low, tx_high = tx_spine[1] - RISE_REACH, rx_spines[3][1] - CHANNEL_REACH
+    rise(cell, tx_spine[0], tx_spine[2], tx_low, tx_high, [tx_spine[1::2]])
+    stack(cell, "Metal5", "TopMetal2", tx_spine[0], tx_low, tx_spine[2], tx_high)
+    tx = (tx_spine[0] + tx_spine[2]) / 2
+    row_edge = tx_spine[1] - 1.0
+    rect(cell, "TopMetal2", tx - TRUNK / 2, bottom, tx + TRUNK / 2, row_edge)
+    rect(cell, "TopMetal1", tx - TRUNK / 2, tx_low - TRUNK_FEED, tx + TRUNK / 2, row_edge)
+    stack(cell, "TopMetal1", "TopMetal2", tx - TRUNK / 2, tx_low - TRUNK_FEED, tx + TRUNK / 2, tx_low - CUT_GAP)
+    vss_y = shunt_return(cell, rx_vss, tx_vss, east)
 
     label(cell, "TopMetal2", "ant", west - 0.5, channel)
     label(cell, "TopMetal2", "rx", rx, top - 0.5)
@@ -257,7 +306,7 @@ def draw():
     label(cell, "Metal3", "rx_on", east - 0.3, rx_bus["on"])
     label(cell, "Metal3", "tx_on", east - 0.3, tx_bus["on"])
     label(cell, "Metal3", "vdd", east - 0.3, rx_bus["vdd"])
-    label(cell, "Metal3", "vss", east - 0.3, rx_bus["vss"])
+    label(cell, "Metal3", "vss", east - 0.3, vss_y)
     return cell
 
 

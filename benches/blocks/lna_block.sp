@@ -1,5 +1,5 @@
 lna block: bias, match, gain, noise and base settling
-.param l_base=0.4n l_emitter=0.08n
+.param l_base=0.4n l_emitter=67.5p
 
 * supply, bias and controls
 vdd vdd 0 {vdd}
