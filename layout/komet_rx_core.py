@@ -215,13 +215,14 @@ def draw():
     # block supplies onto the pairs
     half = trx_switch.BUS_WIDTH / 2
     # The kit's via cuts are 9 ohm each below TopVia1, so every landing is made as large as
-    # its neighbours allow: the switch's vdd stack reaches down to the core's edge and up to
-    # its vss run.
+    # its neighbours allow: the switch's vdd stack reaches down to the core's edge.
     _, vdd_y = switch_block.pin("vdd")
     _, vss_y = switch_block.pin("vss")
     _, lna_vss_y = lna_block.pin("vss")
     supplies.join(switch_block, "vss", "vss", trx_switch.BUS_WIDTH, span=(half, 6.0), spread=True)
-    supplies.join(switch_block, "vdd", "vdd", 2.0, span=(vdd_y, abs(vss_y - vdd_y) - half - LANDING_SPACE))
+    # the vdd stack stops short of the lower west arm, whose vss Metal5 crosses its column
+    arm_low = rows[1] - ROW_CLEARANCE - arm
+    supplies.join(switch_block, "vdd", "vdd", 2.0, span=(vdd_y, arm_low - vdd_y - LANDING_SPACE))
     supplies.join(lna_block, "vss", "vss", 0.84, span=(0.42, vss_y - half - LANDING_SPACE - lna_vss_y), spread=True)
     supplies.join(lna_block, "vdd", "vdd", 0.84, span=(4.0, 4.0), spread=True)
     supplies.join(gain_block, "vdd", "vdd", 2.0, span=(3.0, 3.0), spread=True)
