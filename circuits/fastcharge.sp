@@ -16,13 +16,13 @@ xms2 pc2 pchg_n ib_fast vdd sg13_lv_pmos w=100u l=0.13u ng=20
 xrlift ib_fast lift vss rppd w=4u l=0.8u b=0 ; 70 ohm, 35 mV at 0.5 mA and 27 C
 
 * lna replica, 5 x nx=1 at 100 uA each
-* the emitter resistor repeats the drop of the lna's 80 pH emitter coil at this current
+* the emitter resistor repeats the drop of the lna's 67.5 pH emitter coil at this current
 xr1 pc1 pc1 lna_emitter vss npn13G2 Nx=1
 xr2 pc1 pc1 lna_emitter vss npn13G2 Nx=1
 xr3 pc1 pc1 lna_emitter vss npn13G2 Nx=1
 xr4 pc1 pc1 lna_emitter vss npn13G2 Nx=1
 xr5 pc1 pc1 lna_emitter vss npn13G2 Nx=1
-xre lna_emitter vss vss rsil w=4u l=1u
+xre lna_emitter vss vss rsil w=4u l=0.64u ; 3.4 ohm, eight times the coil's loss
 
 * gain stage replica, 4 x nx=1 at 200 uA each, one fifth of the main pair
 xg1 pc2 pc2 gain_emitter vss npn13G2 Nx=1

@@ -1,5 +1,5 @@
 fastcharge block: base precharge settling and final values
-.param l_emitter=0.08n
+.param l_emitter=67.5p
 
 * supply and precharge control
 vdd vdd 0 {vdd}
