@@ -30,12 +30,33 @@ class RecordError(Exception):
     pass
 
 
+# where each drawn path is put, against the names of layout/returns.py's PATHS; paths
+# listed together lie in series
+PLACES = {
+    "rx_shunt": ["switch, receive shunt to vss", "core, switch vss pin to strap"],
+    "rx_arm": ["switch, ant to rx"],
+    "tx_arm": ["switch, ant to tx"],
+    "lna_emitters": ["lna, emitters to e1"],
+    "lna_decap": ["lna, load vdd to decap", "lna, decap vss to ties"],
+    "gain_emitters": ["gain stage, emitters to vss pin", "core, gain stage vss to east pin"],
+    "gain_decap": ["gain stage, load vdd to decap"],
+}
+
+
 def estimates():
-    """Path name to (ohm, henry), from the drawing."""
+    """Place to (ohm, henry), from the drawing."""
+    kit = returns.Kit()
+    drawn = {path["name"]: path for path in returns.PATHS}
     table = {}
-    for path in returns.PATHS:
-        estimate = returns.estimate(path)
-        table[path.name] = (estimate.resistance, estimate.inductance)
+    for place, names in PLACES.items():
+        missing = [name for name in names if name not in drawn]
+        if missing:
+            raise RecordError(f"layout/returns.py has no path {missing[0]!r}")
+        ohm = henry = 0.0
+        for name in names:
+            resistance, nanohenry = returns.estimate(kit, drawn[name])
+            ohm, henry = ohm + resistance, henry + nanohenry * 1e-9
+        table[place] = (ohm, henry)
     return table
 
 
@@ -143,5 +164,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RecordError, insert.NetlistError, subprocess.SubprocessError) as error:
+    except (RecordError, insert.NetlistError, subprocess.SubprocessError, OSError, ValueError) as error:
         sys.exit(f"run_returns.py: {error}")
