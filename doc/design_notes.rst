@@ -253,3 +253,97 @@ The bias mirrors settled within 2 % in 5.19 ns at ss, 85 C with fast passives, a
 the 5 ns of the wake-up budget. A larger gate-line kick made it slower. The kick capacitor
 was cut from 0.6 to 0.22 pF, which settles them in 4.50 ns at worst over the crossings
 (doc/crossings.rst).
+
+Supply lead against an undamped macro
+-------------------------------------
+
+Fed through 1 nH and 0.5 ohm instead of an ideal source, the macro's vdd had nothing but
+the loads to hold it, and the lead rang with the blocks' own capacitance. With a 20 pF
+bank damped by about 5 ohm, the supply_decap_block bench still read a peak supply
+impedance of 10.9 ohm at fast_cold, because the rsil damping resistor spreads about 2:1
+between fast_cold and slow_hot (its sheet is 6.0 to 8.0 ohm a square, with 3100 ppm/K).
+The bank is now 39 pF in series with 5.9 ohm of rsil, which keeps the peak at 7.0 to
+8.5 ohm over the five corners, with the 2.2 pF and 2 pF caps beside the LNA and
+gain-stage loads undamped for 10 GHz.
+
+Single via cuts in the supply and return joins
+----------------------------------------------
+
+The kit's via cuts below TopVia1 are 9 ohm each (the Magic extraction rules), so the first
+joins of the core and of the redrawn gain stage, with one to sixteen cuts a level, were
+1 to 10 ohm each. The load and cascode gate of the gain stage reached its decap through
+about 4 and 1.9 ohm, and the cell's vdd pin through about 10 ohm. Every join is now a
+stack as large as its neighbours allow, and layout/returns.py counts the cuts of each
+path (doc/layout.rst).
+
+Wider cascode against the output match
+--------------------------------------
+
+The gain stage's cascode was widened from 160 to 400 um (4 um fingers) so that the HBT
+keeps 0.45 V of VCE at slow_cold with 4 mA and 17 mV across its emitter resistor (320 um
+left 0.447 V at ss_cold_low, gain_stage_block in the crossings configuration). Its
+drain capacitance detuned d2 against the 1 nH choke: the output peaked near 8 GHz, the
+block's S21 fell to 4.1 dB, and the chain's S22 rose from -9 dB to -2.5 to -3.1 dB over
+the corners (sp bench, blocks extracted).
+
+Replica split of the fast-charge feed
+-------------------------------------
+
+Both replicas of the fast-charge path hang from one ib_fast node through their switches.
+With the gain stage at 200 uA a unit and its replica carrying five times the degeneration,
+the gain replica sat about 35 mV above the LNA's and would have taken less than its share
+of the feed. A 70 ohm rppd (xrlift) lifts the LNA branch by as much, and the switches are
+sized to their currents. At tt the bases are -0.15 and +0.71 mV from final at release
+(fastcharge_block).
+
+Extraction cost of the redrawn gain stage
+-----------------------------------------
+
+The first drawing of the degenerated gain stage carried 368 fF of wiring against 132 fF
+before, mostly the d2 drain bar over cmain (46 fF) and the decap's Metal5 plate over the
+rows, and cost about 1.2 dB of chain S21 against its schematic. The emitter resistor was
+lowered from 6.3 to 5.0 ohm (ten rppd units in parallel) to recover it.
+
+A 6.75 ohm via in the LNA input
+-------------------------------
+
+signoff's resistance extraction of the lna (parasitics = "rc", tried on a scratch
+configuration at tt) read S21 12.33 dB and a noise figure of 5.53 dB against 12.96 and
+4.16 dB with capacitance only. The cause was a 2 x 2 via stack from Cin's plate to the
+base line, about 6.75 ohm in series with the input. It is now a stack of 24 cuts a level,
+about 1.1 ohm, and the same rc run reads S21 12.96 dB and 4.96 dB. The rc view ties every
+npn13G2 terminal to one point, so it overstates the base line and gives the emitter route
+no resistance, and it was not kept in CI.
+
+Layout faults that no longer fail
+---------------------------------
+
+With the 140 um receive shunt and its return plate, the planted slip of the first
+drawing, the receive series stripes doubled on Metal3 alone, cost only 1.6 dB of
+isolation, and doubled on Metal2 to Metal5 at 0.2 um it still left 20.1 dB, so neither was
+caught. The planted slip now doubles every switch device's stripes on Metal3 to Metal5 at
+0.3 um, which reads 18.5 dB at slow_hot and 19.2 dB at slow_cold (iso, patched copy of the
+switch extracted). The return plate also tied rx_shunt2's source to vss by itself, so
+dropping the old Metal2 strap no longer left it on a net of its own; that patch now also
+draws the plate from the east side of the spine.
+
+Core joins across the west arm
+------------------------------
+
+Once the switch was redrawn, the core's extraction merged vdd and vss. The switch's vdd
+join ran a Metal3 to TopMetal1 stack from the core's south edge up towards the switch's
+vss pin, and the lower west vss arm (Metal5) now crossed that column. Found by tracing
+the core's metal and via connectivity in KLayout with one join left out at a time. The
+stack now stops 0.6 um below the arm.
+
+Wake transient that stopped at its first step
+---------------------------------------------
+
+With the degenerated gain stage and the earlier switch and LNA drawings, the wake bench
+at slow_cold stopped 10 fs into the transient ("timestep too small" at vddd's source),
+after an operating point in which npn13G2's self-heating limiter met NaN during gmin
+stepping. With the gain stage on its schematic it ran (20.7 ns). On the same netlists a
+4 ps largest step, or plain Newton without gmin stepping, also ran. With the redrawn
+switch and LNA returns the bench runs as it is, three identical runs giving 20.676 ns
+and 11.816 dB. The cause inside the model was not found, so the limiter's message is
+still printed at that corner and the wake row at every corner is the check.
