@@ -340,10 +340,11 @@ Wake transient that stopped at its first step
 ---------------------------------------------
 
 With the degenerated gain stage and the earlier switch and LNA drawings, the wake bench
-at slow_cold stopped 10 fs into the transient ("timestep too small" at vddd's source),
-after an operating point in which npn13G2's self-heating limiter met NaN during gmin
-stepping. With the gain stage on its schematic it ran (20.7 ns). On the same netlists a
-4 ps largest step, or plain Newton without gmin stepping, also ran. With the redrawn
-switch and LNA returns the bench runs as it is, three identical runs giving 20.676 ns
-and 11.816 dB. The cause inside the model was not found, so the limiter's message is
-still printed at that corner and the wake row at every corner is the check.
+at slow_cold stopped 10 fs into the transient ("timestep too small" at vddd's source)
+in three runs, after an operating point in which npn13G2's self-heating limiter met NaN
+during gmin stepping. With the gain stage on its schematic it ran (20.7 ns). Later runs
+at slow_cold did not stop: the bench as it is, the bench with a 4 ps largest step, and
+the bench with plain Newton instead of gmin stepping, and then three identical runs on
+the redrawn switch and LNA returns (20.676 ns and 11.816 dB each). The stop was not
+reproduced and its cause inside the model was not found. The limiter's message is still
+printed at that corner, and the wake row at every corner is the check.
