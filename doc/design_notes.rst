@@ -348,3 +348,14 @@ the bench with plain Newton instead of gmin stepping, and then three identical r
 the redrawn switch and LNA returns (20.676 ns and 11.816 dB each). The stop was not
 reproduced and its cause inside the model was not found. The limiter's message is still
 printed at that corner, and the wake row at every corner is the check.
+
+LNA mirror reference behind single cuts
+---------------------------------------
+
+The same rc run of the lna showed about 15 ohm of wiring between the reference devices'
+emitters and their 4.24 ohm rsil, mostly a 2 x 1 via stack from Metal3 down to the
+resistor's head. The capacitance-only extraction leaves it out, but in silicon it would
+raise the LNA current from 4.14 to about 4.97 mA (rc run at tt). The feed now takes six
+cuts a level at the resistor's head, four by two at each emitter bar and a 3 um Metal3
+riser, about 3.8 ohm by the kit's cut and sheet values against about 11 ohm before, so
+the error left is near 6 %. It was not rerun with rc extraction.

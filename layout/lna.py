@@ -237,12 +237,14 @@ def draw():
         low, high = (-0.77, 0.785) if flip else (-0.785, 0.77)
         rect(cell, "Metal2", reference[0][0]["centre"] - 0.925, y + low,
              reference[1][0]["centre"] + 0.925, y + high)
-        via(cell, reference_emitter_x, y, "Metal2", "Metal3", 2, 2)
+        via(cell, reference_emitter_x, y, "Metal2", "Metal3", 4, 2)
 
     # bias resistors above the reference columns
-    rect(cell, "Metal3", reference_emitter_x - 0.5, row_b - 0.5, reference_emitter_x + 0.5, 8.1)
+    # The reference's emitter resistor is only about 4 ohm, so its feed from the emitter bars
+    # takes as many cuts as the resistor's head holds, to keep the mirror ratio.
+    rect(cell, "Metal3", reference_emitter_x - 1.5, row_b - 0.5, reference_emitter_x + 1.5, 8.1)
     place(cell, device("rsil", w=um(RE[0]), l=um(RE[1])), reference_emitter_x - RE[0] / 2, 8.0)
-    via(cell, reference_emitter_x, 7.8, "Metal1", "Metal3", 2, 1)
+    via(cell, reference_emitter_x, 7.8, "Metal1", "Metal3", 6, 1)
     rect(cell, "Metal1", reference_emitter_x - 1.0, 8.0 + RE[1] + 0.07, reference_emitter_x + 1.0, 10.7)
     ptap(cell, reference_emitter_x - 3.0, 10.5, 5.0, 1.0)
 
