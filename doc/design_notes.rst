@@ -357,5 +357,6 @@ emitters and their 4.24 ohm rsil, mostly a 2 x 1 via stack from Metal3 down to t
 resistor's head. The capacitance-only extraction leaves it out, but in silicon it would
 raise the LNA current from 4.14 to about 4.97 mA (rc run at tt). The feed now takes six
 cuts a level at the resistor's head, four by two at each emitter bar and a 3 um Metal3
-riser, about 3.8 ohm by the kit's cut and sheet values against about 11 ohm before, so
-the error left is near 6 %. It was not rerun with rc extraction.
+riser, about 3.8 ohm by the kit's cut and sheet values against about 11 ohm before. The
+same rc run at tt now reads 4.56 mA against 4.14 mA with capacitance only, so about
+10 % of error is left in silicon, and S21 12.75 dB against 13.06 dB.
