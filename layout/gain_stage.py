@@ -6,6 +6,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import device, label, place, rect, write  # noqa: E402
 from lna import EMITTER_PITCH, NPN_LEFT, NPN_RIGHT, npn, mos, precharge, ptap, strip, um, via  # noqa: E402
+import trx_switch  # noqa: E402
 
 # device sizes in um, as in circuits/gain_stage.sp
 UNIT_NX = 5
@@ -34,8 +35,24 @@ WELL_TAP = 0.15
 NBULAY = 32
 
 # columns where the core's Metal4 crosses the cell, kept free here
-VDD_CROSSING = -1.5
 PCHG_CROSSING = -10.1
+
+# top band: vss heads of the degeneration row, then the vdd bus on Metal2 to Metal4 along
+# the top edge, under the vss landing
+EMITTER_HEAD = 18.1       # clear of the cascode's ntap below
+VSS_HEAD = 24.4
+BUS = (24.9, 27.0)
+TOP_SPACE = 1.64          # TopMetal1 to TopMetal1
+VDD_PLATE = 8.3           # TopMetal1 from the decap's west end out to the vdd pin
+
+
+def stack(cell, bottom, top, x0, y0, x1, y1):
+    """Cut fill from BOTTOM to TOP, its box on a 10 nm grid so that every cut is on the 5 nm grid."""
+    trx_switch.stack(cell, bottom, top, *(round(value, 2) for value in (x0, y0, x1, y1)))
+
+
+def cuts(cell, cut, x0, y0, x1, y1):
+    trx_switch.cuts(cell, cut, *(round(value, 2) for value in (x0, y0, x1, y1)))
 
 
 def isolated_nmos(cell, width, fingers, x, y):
@@ -68,7 +85,7 @@ def draw():
     bottom = -18.5
     well_y = 8.5
     res_y = 20.0
-    top = 26.0
+    top = BUS[1]
 
     # hbt row, replicas in the middle: q1 q2 qref1 qref2 q3 q4
     units = []
@@ -81,6 +98,7 @@ def draw():
     main = [units[0], units[1], units[4], units[5]]
     replica = [units[2], units[3]]
     riser_x = array_right + 2.2
+    d2_x = riser_x + 2.5
     right = riser_x + 22.0
     ptap(cell, 0.0, 5.6, riser_x + 0.5, 0.8)
 
@@ -103,8 +121,8 @@ def draw():
     # emitters: each main unit stacked up to one Metal4 plate that runs under the decap
     # to the degeneration row, with the decap's vss plate on Metal5 over it
     for unit in main:
-        via(cell, unit["centre"], 0.0, "Metal2", "Metal4", 16, 2)
-    plate = (units[0]["span"][0] - 0.3, -1.5, units[-1]["span"][1] + 0.3, res_y - 0.05)
+        stack(cell, "Metal2", "Metal4", unit["span"][0] + 0.05, -0.785, unit["span"][1] - 0.05, 0.77)
+    plate = (units[0]["span"][0] - 0.3, -1.5, units[-1]["span"][1] + 0.3, EMITTER_HEAD + 0.3)
     rect(cell, "Metal4", *plate)
 
     # replica emitters down between the two replicas, onto their own resistor
@@ -116,20 +134,30 @@ def draw():
     place(cell, device("rppd", w=um(RE[0]), l=um(RE[1]), b=0), tail_x - RE[0] / 2, tail_y)
     rect(cell, "Metal1", tail_x - 1.5, bottom + 0.5, tail_x + 1.5, tail_y - 0.13)
 
-    # degeneration row, its emitter ends stacked onto the plate and its vss ends up to
-    # the vss landing on TopMetal2 at the top edge
-    # The heads are widened on Metal1 away from the body, so that two and three rows of
-    # cuts fit, because single rows would add about 1 ohm to the 5 ohm.
+    # degeneration row, its emitter ends stacked onto the plate and its vss ends onto the
+    # vss plate on Metal5 to TopMetal2 over the row
+    # Each head is widened on Metal1 away from the body and filled with cuts over the whole
+    # head, because the cuts are 9 ohm each and the route adds to the 5 ohm.
     res_x = [6.0 + RE_PITCH * k for k in range(RE_UNITS)]
     vss_y = res_y + RE[1] + 0.9
     for x in res_x:
         place(cell, device("rppd", w=um(RE[0]), l=um(RE[1]), b=0), x, res_y)
-        rect(cell, "Metal1", x + 0.02, res_y - 1.2, x + RE[0] - 0.02, res_y - 0.13)
-        rect(cell, "Metal1", x + 0.02, res_y + RE[1] + 0.13, x + RE[0] - 0.02, vss_y + 0.7)
-        via(cell, x + RE[0] / 2, res_y - 0.6, "Metal1", "Metal4", 6, 2)
-        via(cell, x + RE[0] / 2, vss_y, "Metal1", "TopMetal2", 6, 3, vt1_columns=2, vt1_rows=2)
+        stack(cell, "Metal1", "Metal4", x + 0.36, EMITTER_HEAD, x + RE[0] - 0.06, res_y - 0.13)
+        rect(cell, "Metal1", x + 0.02, EMITTER_HEAD, x + RE[0] - 0.02, res_y - 0.13)
+        stack(cell, "Metal1", "Metal5", x + 0.36, res_y + RE[1] + 0.13, x + RE[0] - 0.06, VSS_HEAD)
+        rect(cell, "Metal1", x + 0.02, res_y + RE[1] + 0.13, x + RE[0] - 0.02, VSS_HEAD)
     rect(cell, "Metal1", res_x[0], vss_y + 0.4, riser_x + 0.5, vss_y + 0.7)
+
+    # vss over the row: Metal5 plate joined to the decap's, TopMetal1 and TopMetal2 over it
+    row = (res_x[0] - 0.7, res_x[-1] + RE[0] + 0.8)
+    decap_x, decap_y = plate[0] + 0.6, -3.0
+    vss_top = decap_y + DECAP[1] - 0.42 + TOP_SPACE
+    rect(cell, "Metal5", row[0], decap_y + DECAP[1], row[1], top)
+    west_vdd = row[0] - 0.3
+    vss_plate = (west_vdd + TOP_SPACE, row[1] - 0.04)
+    stack(cell, "Metal5", "TopMetal1", vss_plate[0], vss_top, vss_plate[1], top)
     landing = (res_x[0] - 0.5, vss_y - 1.0, res_x[-1] + RE[0] + 0.5, top)
+    stack(cell, "TopMetal1", "TopMetal2", max(landing[0], vss_plate[0]), landing[1], min(landing[2], vss_plate[1]), top)
     rect(cell, "TopMetal2", *landing)
 
     # cascode pair side by side, reference on the left, one finger width
@@ -149,9 +177,10 @@ def draw():
     gates = {id(reference): 4.5, id(cascode): res_x[3] + RE[0] + (RE_PITCH - RE[0]) / 2}
     for box in (reference, cascode):
         gate_x = gates[id(box)]
-        via(cell, gate_x, box["gate"], "Metal1", "Metal2", 1, 1)
+        if box is reference:
+            via(cell, gate_x, box["gate"], "Metal1", "Metal2", 1, 1)
         via(cell, gate_x + 1.0, box["ring"], "Metal1", "Metal2", 1, 1)
-        rect(cell, "Metal2", gate_x - 0.15, box["gate"] - 0.1, gate_x + 0.15, top)
+        rect(cell, "Metal2", gate_x - 0.15, box["gate"] - 0.1, gate_x + 0.15, BUS[0] + 0.1)
         rect(cell, "Metal2", gate_x - 0.15, box["ring"] - 0.15, gate_x + 1.15, box["ring"] + 0.15)
 
         # The kit's deck reads no well tap under the isolbox marker, so the ring also gets an
@@ -162,26 +191,37 @@ def draw():
         rect(cell, "Metal1", gate_x + 0.85, box["ring"], gate_x + 1.15, tap_y + 0.5)
         cell.add(gdstk.rectangle((gate_x + 0.26, tap_y - 0.65), (gate_x + 1.74, tap_y + 0.5), layer=NBULAY))
 
-    # decap over the hbt row and the cascode pair: TopMetal1 plate to the vdd bar at its
-    # west end, Metal5 plate to the vss ends of the degeneration row
-    decap_x, decap_y = plate[0] + 0.6, -3.0
+    # decap over the hbt row and the cascode pair, its TopMetal1 plate widened past both
+    # ends of the row and stacked down there onto the vdd bus
     place(cell, device("cmim", w=um(DECAP[0]), l=um(DECAP[1])), decap_x, decap_y)
-    strap = (decap_x + 0.07, decap_x + 1.8)
-    rect(cell, "TopMetal1", strap[0], decap_y + DECAP[1] - 2.0, strap[1], top)
-    east = decap_x + DECAP[0] - 2.5
-    rect(cell, "TopMetal1", east, decap_y + DECAP[1] - 2.0, east + 2.43, top)
+    cap_top = decap_y + DECAP[1] + 0.6 + 0.25
+    west = (west_vdd - VDD_PLATE, west_vdd)
+    rect(cell, "TopMetal1", west[0], decap_y + DECAP[1] - 2.0, west[1], top)
+    stack(cell, "Metal2", "TopMetal1", west[0], cap_top, west[1], top)
 
-    # vdd on TopMetal1 along the top edge, under the vss landing, from the decap's two ends
-    # to the load, with the cascode gate dropping to it in every gap of the degeneration row
-    vdd_bar = top - 1.85
-    rect(cell, "TopMetal1", strap[0], vdd_bar, riser_x + 5.5, top)
+    # The load's vdd head is filled up to TopMetal1 beside the riser, and TopMetal1 joins
+    # it to the decap's east end. The bus crosses the riser above its top.
+    load_x, load_y = d2_x - RLOAD[0] / 2, cascode["drain"] + 2.2
+    east = (row[1] + 0.3, riser_x - 0.8)
+    load = (riser_x + 0.75, d2_x + 1.8)
+    east_top = vss_plate[1] + TOP_SPACE
+    rect(cell, "TopMetal1", east_top, cascode["drain"] + 1.0 + TOP_SPACE, load[1], top)
+    stack(cell, "Metal2", "Metal5", east[0], cap_top, east[1], top)
+    stack(cell, "Metal5", "TopMetal1", east_top, cap_top, east[1], top)
+    stack(cell, "Metal1", "TopMetal1", load[0], load_y + RLOAD[1] + 0.13, load[1], top)
+    rect(cell, "Metal1", load[0], load_y + RLOAD[1] + 0.13, load[1], top)
+    rect(cell, "Metal5", east[0], cap_top, load[1], top)
+
+    # vdd bus on Metal2 to Metal4 along the top edge under the vss plate, the cascode gate
+    # rising to it in every gap of the degeneration row from a bar along its whole gate
+    for layer in ("Metal3", "Metal4"):
+        rect(cell, layer, west[0], BUS[0], load[1], top)
     gaps = [x + RE[0] + (RE_PITCH - RE[0]) / 2 for x in res_x[1:-1]]
+    gate_bar = (cascode["gate"] - 0.1, cascode["gate"] + 0.4)
+    cuts(cell, "Via1", cascode_x + 0.4, gate_bar[0], cascode["last"] - 0.4, gate_bar[1])
     for x in gaps:
-        via(cell, x, cascode["gate"], "Metal1", "Metal2", 1, 1)
-        rect(cell, "Metal2", x - 0.6, cascode["gate"] - 0.1, x + 0.6, top)
-        via(cell, x, top - 0.9, "Metal2", "TopMetal1", 2, 3)
-    via(cell, sum(strap) / 2, top - 0.9, "Metal2", "TopMetal1", 1, 3)
-    rect(cell, "Metal5", decap_x - 0.6, decap_y + DECAP[1], res_x[-1] + RE[0], vss_y + 0.5)
+        rect(cell, "Metal2", x - 0.5, gate_bar[0], x + 0.5, BUS[0] + 0.1)
+        stack(cell, "Metal2", "Metal3", x - 0.5, gate_bar[1] + 0.3, x + 0.5, BUS[0] + 0.1)
 
     # vss riser on the east side of the row: bottom ties, hbt ties and the degeneration row
     rect(cell, "Metal3", riser_x - 0.5, bottom + 0.2, riser_x + 0.5, vss_y + 0.8)
@@ -189,16 +229,12 @@ def draw():
         via(cell, riser_x, y, "Metal1", "Metal3", 2, 1)
 
     # d2: cascode drain out east to the load, cout and the choke pin
-    d2_x = riser_x + 2.5
     rect(cell, "Metal2", cascode["first"], cascode["drain"] - 0.35, d2_x + 1.0, cascode["drain"] + 0.35)
     via(cell, d2_x, cascode["drain"], "Metal2", "TopMetal2", 2, 2)
     rect(cell, "TopMetal2", d2_x - 1.0, cascode["drain"] - 1.0, d2_x + 1.0, top)
-    load_x, load_y = d2_x - RLOAD[0] / 2, cascode["drain"] + 2.2
     place(cell, device("rppd", w=um(RLOAD[0]), l=um(RLOAD[1]), b=0), load_x, load_y)
     rect(cell, "Metal2", d2_x - 1.0, cascode["drain"], d2_x + 1.0, load_y - 0.1)
     via(cell, d2_x, load_y - 0.28, "Metal1", "Metal2", 4, 1)
-    rect(cell, "Metal1", d2_x - 1.0, load_y + RLOAD[1] + 0.13, d2_x + 1.0, top - 0.1)
-    via(cell, d2_x, top - 0.9, "Metal1", "TopMetal1", 4, 3, vt1_columns=2, vt1_rows=2)
     cout_x, cout_y = d2_x + 3.5, 6.0
     place(cell, device("cmim", w=um(COUT), l=um(COUT)), cout_x, cout_y)
     rect(cell, "TopMetal1", d2_x - 1.0, cascode["drain"] - 1.0, cout_x + 1.0, cascode["drain"] + 1.0)
@@ -253,7 +289,7 @@ def draw():
     source_line, input_line, vdd_line, tie = precharge(
         cell, block_x, b2_y - 0.3, top, SWITCH, DUMMY, DRIVER_P, DRIVER_N)
     rect(cell, "Metal2", block_x - 3.0, b2_y - 0.5, right, b2_y + 0.5)
-    rect(cell, "Metal2", vdd_line - 0.4, top - 1.0, d2_x + 1.0, top)
+    rect(cell, "Metal2", vdd_line - 0.4, BUS[0], load[1], top)
     via(cell, vdd_line, top - 0.5, "Metal1", "Metal2", 2, 1)
 
     cin_x = block_x - 3.0 - CIN - 0.6
@@ -282,7 +318,7 @@ def draw():
     label(cell, "Metal4", "ibias", pin_x, bottom + 0.3)
     label(cell, "Metal2", "pc2", source_line, top - 0.3)
     label(cell, "Metal1", "pchg", input_line, top - 0.3)
-    label(cell, "Metal2", "vdd", VDD_CROSSING, top - 0.5)
+    label(cell, "TopMetal1", "vdd", sum(west) / 2, top - 0.5)
 
     # probed nets
     label(cell, "Metal2", "cmain", units[0]["span"][0] + 0.5, 4.4)

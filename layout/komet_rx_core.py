@@ -30,6 +30,9 @@ PAD = 6.0                 # TopMetal2 vss pads at the edges, nine TopVia2 cuts
 ISLAND_SPACE = 1.7        # TopMetal1 of a vss pad's stack to the vdd TopMetal1
 ROW_CLEARANCE = 3.8       # west arms to the switch rows' own Metal5 and TopMetal1
 COLUMN_GAP = 2.0          # gain stage to the east column
+SWITCH_TIE_REACH = 1.0    # switch vss tie's cuts into the channel, short of the lna's vss stack
+SHEET_STRIP = 12.0        # TopMetal2 strips of the gain stage's vss sheet, and the slits between
+SLIT = 2.0
 
 class Placed:
     """A block cell placed in the core, with its labels moved into core coordinates."""
@@ -45,8 +48,10 @@ class Placed:
         cos, sin = round(math.cos(self.rotation)), round(math.sin(self.rotation))
         return self.x + cos * x - sin * y, self.y + sin * x + cos * y
 
-    def pin(self, name):
-        found = [text.origin for text in self.child.labels if text.text == name]
+    def pin(self, name, layer=None):
+        """The first label NAME, or the first on LAYER."""
+        found = [text.origin for text in self.child.labels
+                 if text.text == name and (layer is None or text.layer == LAYERS[layer][0])]
         return self.point(*found[0])
 
     def pin_layer(self, name):
@@ -128,6 +133,19 @@ class Supplies:
         self.routes.append((block.child.name, name, net, layer, length, width, run, landing))
 
 
+def gain_landing(block):
+    """Core box of the gain stage's TopMetal2 vss landing, the shape under its label."""
+    number, _ = LAYERS["TopMetal2"]
+    label_x, label_y = next(text.origin for text in block.child.labels if text.text == "vss" and text.layer == number)
+    for polygon in block.child.get_polygons(depth=0, layer=number, datatype=0):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 <= label_x <= x1 and y0 <= label_y <= y1:
+            corners = [block.point(x, y) for x in (x0, x1) for y in (y0, y1)]
+            return (min(x for x, _ in corners), min(y for _, y in corners),
+                    max(x for x, _ in corners), max(y for _, y in corners))
+    sys.exit("komet_rx_core.py: the gain stage's vss label lies on no TopMetal2 shape")
+
+
 def pad_stack(core, x0, y0, x1, y1):
     """TopMetal2 vss pad joined down to the vss Metal5 through a TopMetal1 island."""
     stack(core, "Metal5", "TopMetal2", x0, y0, x1, y1)
@@ -176,27 +194,32 @@ def draw():
     supplies.vdd(channel[1], band[0], column, band[0] + LANDING, landing=True)
     supplies.vdd(channel[1], band[1] - LANDING, column, band[1], landing=True)
 
-    # vss pads on TopMetal2 beside out and d2, and one where the gain stage's own vss lands on TopMetal2
+    # vss pads on TopMetal2 beside out and d2, and one as long as the gain stage's vss landing,
+    # which TopMetal2 carries out to the edge over its whole length
     _, out_y = gain_block.pin("out")
     _, d2_y = gain_block.pin("d2")
-    pads = [max(out_y, d2_y) + abs(out_y - d2_y), min(out_y, d2_y) - abs(out_y - d2_y)]
-    if gain_block.pin_layer("vss") == "TopMetal2":
-        x, y = gain_block.pin("vss")
-        rect(core, "TopMetal2", x - 1.0, y - PAD / 2, edge, y + PAD / 2)
-        pads.append(y)
+    pads = [(y - PAD / 2, y + PAD / 2) for y in (max(out_y, d2_y) + abs(out_y - d2_y), min(out_y, d2_y) - abs(out_y - d2_y))]
+    # The sheet is cut into strips along the current, because TopMetal2 wider than 30 um needs slits.
+    sheet = gain_landing(gain_block)
+    strips = math.ceil((sheet[3] - sheet[1] + SLIT) / (SHEET_STRIP + SLIT))
+    strip = (sheet[3] - sheet[1] + SLIT) / strips - SLIT
+    for number in range(strips):
+        low = sheet[1] + number * (strip + SLIT)
+        rect(core, "TopMetal2", sheet[0], low, edge, low + strip)
+    pads = [pad for pad in pads if pad[1] < sheet[1] or pad[0] > sheet[3]] + [sheet[1::2]]
     supplies.vss(column + LANDING + LANDING_SPACE, band[0] + LANDING + LANDING_SPACE, edge, column_top)
     supplies.vdd(column, band[1], column + LANDING, column_top, landing=True)
     supplies.vdd(column, band[1], edge - PAD - ISLAND_SPACE, column_top)
-    notches = sorted((y - PAD / 2 - ISLAND_SPACE, y + PAD / 2 + ISLAND_SPACE) for y in pads)
+    notches = sorted((low - ISLAND_SPACE, high + ISLAND_SPACE) for low, high in pads)
     start = band[1]
     for low, high in notches + [(column_top, column_top)]:
         if low - start >= 2.0:
             rect(core, "TopMetal1", edge - PAD - ISLAND_SPACE, start, edge, low)
         start = high
-    for y in pads:
-        rect(core, "TopMetal2", edge - PAD, y - PAD / 2, edge, y + PAD / 2)
-        pad_stack(core, edge - PAD, y - PAD / 2, edge, y + PAD / 2)
-        label(core, "TopMetal2", "vss", edge - PAD / 2, y)
+    for low, high in pads:
+        rect(core, "TopMetal2", edge - PAD, low, edge, high)
+        pad_stack(core, edge - PAD, low, edge, high)
+        label(core, "TopMetal2", "vss", edge - PAD / 2, (low + high) / 2)
 
     # west arms over the switch, clear of its rows, with vss pads beside ant
     rows = switch_block.box(["Metal5", "TopMetal1"])
@@ -219,15 +242,20 @@ def draw():
     _, vdd_y = switch_block.pin("vdd")
     _, vss_y = switch_block.pin("vss")
     _, lna_vss_y = lna_block.pin("vss")
-    supplies.join(switch_block, "vss", "vss", trx_switch.BUS_WIDTH, span=(half, 6.0), spread=True)
+    # the switch's vss tie spans its return plate's height on Metal3 to Metal5 into the channel
+    _, plate_low = switch_block.point(0, trx_switch.RETURN_TOP)
+    _, plate_high = switch_block.point(0, trx_switch.RETURN_BOTTOM)
+    rect(core, "Metal5", east, plate_low, channel[0] + 1.0, plate_high)
+    rect(core, "Metal3", east, plate_low, channel[0] + SWITCH_TIE_REACH, plate_high)
+    stack(core, "Metal3", "Metal5", east + 0.2, plate_low, channel[0] + SWITCH_TIE_REACH, plate_high)
     # the vdd stack stops short of the lower west arm, whose vss Metal5 crosses its column
     arm_low = rows[1] - ROW_CLEARANCE - arm
     supplies.join(switch_block, "vdd", "vdd", 2.0, span=(vdd_y, arm_low - vdd_y - LANDING_SPACE))
     supplies.join(lna_block, "vss", "vss", 0.84, span=(0.42, vss_y - half - LANDING_SPACE - lna_vss_y), spread=True)
-    supplies.join(lna_block, "vdd", "vdd", 0.84, span=(4.0, 4.0), spread=True)
-    supplies.join(gain_block, "vdd", "vdd", 2.0, span=(3.0, 3.0), spread=True)
-    if gain_block.pin_layer("vss") != "TopMetal2":
-        supplies.join(gain_block, "vss", "vss", 1.0, span=(1.5, 1.5), spread=True)
+    supplies.join(lna_block, "vdd", "vdd", 0.84, span=(6.0, 6.0), spread=True)
+    # the gain stage's vdd pin is its TopMetal1 plate's west end, joined across its whole width
+    supplies.join(gain_block, "vdd", "vdd", gain_stage.VDD_PLATE, spread=True)
+    supplies.join(gain_block, "vss", "vss", 1.0, span=(1.5, 1.5), spread=True)
 
     # switch controls drop to the bottom and top edges on Metal4
     for name, end in (("rx_on", 0.0), ("tx_on", top)):

@@ -282,8 +282,9 @@ PATHS = [
     {"name": "core, switch vss pin to strap",
      "against": "shunt on resistance, 2 x 9 ohm (drawn by the core)", "limit": 1.8,
      "segments": [
-         {"layers": ["Metal3"], "length": 3.5, "width": 1.0},
-         {"layers": ["Metal3", "Metal4", "Metal5"], "length": 3.0, "width": 1.0, "cuts": cuts(["Via3", "Via4"], fill("Via3", 3.0, 1.0))},
+         # Metal3 and Metal5 across the plate's whole height to the channel's vss, both
+         # joined to the plate's own cut fill on one side and to the tie's fill on the other
+         {"layers": ["Metal3", "Metal5"], "length": 7.2, "width": RETURN_TOP - RETURN_BOTTOM},
      ]},
     {"name": "switch, ant to rx",
      "against": "receive arm on resistance, 2 x 3.1 ohm", "limit": 0.62, "counted_in": "l_base",
@@ -345,9 +346,86 @@ PATHS = [
 ]
 
 
+# Gain stage and core joins. The cut fills follow the drawing: a head's fill is the head's
+# box, and a stack's fill is its whole box, though current enters it from one side.
+GAIN_HEAD = 4.0 - 0.36 - 0.06
+GAIN_WEST_STACK = (8.3, 8.15)
+PATHS += [
+    {"name": "gain stage, emitters to vss pin",
+     "against": "1/gm of 1.6 ohm and the 5 ohm degeneration", "limit": 0.55,
+     "segments": [
+         # each main device's emitter filled up to the Metal4 plate
+         {"layers": ["Metal4"], "length": 0.0, "width": 9.25, "parallel": 4,
+          "cuts": cuts(["Via2", "Via3"], fill("Via2", 9.25, 1.555))},
+         # plate from the row to the degeneration heads
+         {"layers": ["Metal4"], "length": 18.1, "width": 65.65},
+         # emitter heads onto the plate, vss heads onto the Metal5 plate
+         {"layers": ["Metal1"], "length": 0.0, "width": GAIN_HEAD, "parallel": 10,
+          "cuts": cuts(["Via1", "Via2", "Via3"], fill("Via1", GAIN_HEAD, 1.77))},
+         {"layers": ["Metal1"], "length": 0.0, "width": GAIN_HEAD, "parallel": 10,
+          "cuts": cuts(["Via1", "Via2", "Via3", "Via4"], fill("Via1", GAIN_HEAD, 3.77))},
+         # Metal5 up through the vss plate to the TopMetal2 landing
+         {"layers": ["Metal5", "TopMetal1", "TopMetal2"], "length": 3.0, "width": 53.6,
+          "cuts": {"TopVia1": fill("TopVia1", 53.62, 7.74), "TopVia2": fill("TopVia2", 53.36, 6.6)}},
+     ]},
+    {"name": "core, gain stage vss to east pin",
+     "against": "1/gm of 1.6 ohm and the 5 ohm degeneration", "limit": 0.11,
+     "segments": [
+         # four 11.84 um strips of TopMetal2 with 2 um slits, taken as one bar, from the
+         # landing's middle to the pad's
+         {"layers": ["TopMetal2"], "length": 25.3, "width": 47.4},
+     ]},
+    {"name": "gain stage, load vdd to decap",
+     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "segments": [
+         {"layers": ["Metal1"], "length": 0.0, "width": 3.55,
+          "cuts": {**cuts(["Via1"] + LOWER, fill("Via1", 3.55, 9.87)), "TopVia1": fill("TopVia1", 3.55, 9.87)}},
+         {"layers": ["TopMetal1"], "length": 8.4, "width": 11.96},
+     ]},
+    {"name": "gain stage, cascode gate to decap",
+     "against": "cascode gate, about 0.4 pF", "limit": 0.5,
+     "segments": [
+         # one row of Via1 cuts along the gate bar, eight gap lines up to the bus
+         {"layers": ["Metal1"], "length": 0.0, "width": 50.54, "cuts": {"Via1": fill("Via1", 50.54, 0.5)}},
+         # Metal3 doubles each line over its cut fill, so both metals are taken along it
+         {"layers": ["Metal2", "Metal3"], "length": 9.8, "width": 1.0, "parallel": 8},
+         # half the lines to each end of the bus, a mean 17 um along it, then the stacks
+         # there (the smaller west stack taken for both)
+         {"layers": ["Metal2", "Metal3", "Metal4"], "length": 17.0, "width": 2.1, "parallel": 2},
+         {"layers": ["TopMetal1"], "length": 5.4, "width": 8.3, "parallel": 2,
+          "cuts": {**cuts(LOWER, fill("Via2", *GAIN_WEST_STACK)), "TopVia1": fill("TopVia1", *GAIN_WEST_STACK)}},
+     ]},
+    {"name": "gain stage, vdd pin to decap",
+     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "segments": [
+         # the pin is on the TopMetal1 that widens the decap's plate at its west end
+         {"layers": ["TopMetal1"], "length": 9.0, "width": 8.3},
+     ]},
+    {"name": "core, gain stage vdd join",
+     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "segments": [
+         {"layers": ["TopMetal1"], "length": 2.5, "width": 8.3},
+     ]},
+    {"name": "core, lna vss join",
+     "against": "68 ohm load", "limit": 0.5,
+     "segments": [
+         # only the stack's first 8 um beside the pin is taken to carry the current
+         {"layers": ["Metal1"], "length": 1.83, "width": 0.84},
+         {"layers": ["Metal5"], "length": 4.0, "width": 8.0, "cuts": cuts(["Via1"] + LOWER, fill("Via1", 8.0, 8.0))},
+     ]},
+    {"name": "core, lna vdd join",
+     "against": "68 ohm load", "limit": 0.5,
+     "segments": [
+         {"layers": ["Metal1"], "length": 1.3, "width": 0.84},
+         {"layers": ["TopMetal1"], "length": 2.0, "width": 12.0,
+          "cuts": {**cuts(["Via1"] + LOWER, fill("Via1", 12.0, 4.0)), "TopVia1": fill("TopVia1", 12.0, 4.0)}},
+     ]},
+]
+
+
 def report(kit, rows, out=sys.stdout):
     print("RF current paths at 10 GHz (estimates from the drawn geometry)", file=out)
-    header = f"{'path':<34} {'R ohm':>7} {'L pH':>7} {'|Z| ohm':>8} {'limit':>7}  {'held':<8} against"
+    header = f"{'path':<36} {'R ohm':>7} {'L pH':>7} {'|Z| ohm':>8} {'limit':>7}  {'held':<8} against"
     print(header, file=out)
     failures = 0
     for path in rows:
@@ -359,7 +437,7 @@ def report(kit, rows, out=sys.stdout):
             failures += 1
             status += " over"
         against = path["against"] + (f"; L counted in {counted}" if counted else "")
-        print(f"{path['name']:<34} {resistance:7.3f} {inductance * 1e3:7.1f} {impedance(resistance, inductance):8.2f} "
+        print(f"{path['name']:<36} {resistance:7.3f} {inductance * 1e3:7.1f} {impedance(resistance, inductance):8.2f} "
               f"{path['limit']:7.2f}  {status:<8} {against}", file=out)
     return failures
 

@@ -118,3 +118,25 @@ def test_table_names_every_path():
     assert "estimates" in done.stdout
     for path in returns.PATHS:
         assert path["name"] in done.stdout
+
+
+def test_record_run_finds_every_path_it_inserts():
+    sys.path.insert(0, str(ROOT / "benches" / "returns"))
+    import run_returns
+    names = {path["name"] for path in returns.PATHS}
+    for place, listed in run_returns.PLACES.items():
+        assert set(listed) <= names, place
+
+
+def test_paths_over_their_limit_are_marked(kit):
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "returns.py")], capture_output=True, text=True, timeout=60)
+    rows = {line[:36].strip(): line for line in done.stdout.splitlines()}
+    for path in returns.PATHS:
+        resistance, inductance = returns.estimate(kit, path)
+        held = resistance if path.get("counted_in") else returns.impedance(resistance, inductance)
+        assert (" over " in rows[path["name"]]) == (held > path["limit"]), path["name"]
+
+
+def test_names_are_unique():
+    names = [path["name"] for path in returns.PATHS]
+    assert len(names) == len(set(names))
