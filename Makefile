@@ -52,8 +52,9 @@ wake-from-transmit: all
 
 # sp, noise and iso with the returns' R and L from the drawing put into the extracted blocks,
 # outside CI, recorded in doc/layout.rst
+RETURNS_CORNERS := tt slow_hot
 returns: all
-	python3 benches/returns/run_returns.py | tee build/returns.log
+	@for corner in $(RETURNS_CORNERS); do signoff sim signoff/komet_rx.toml returns --corner $$corner --samples 0 --out build/returns/$$corner || exit 1; done
 
 # two-tone transient of the transistor chain at tt, outside CI, recorded in doc/datasheet.rst
 iip3: all

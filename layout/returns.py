@@ -352,7 +352,7 @@ GAIN_HEAD = 4.0 - 0.36 - 0.06
 GAIN_WEST_STACK = (8.3, 8.15)
 PATHS += [
     {"name": "gain stage, emitters to vss pin",
-     "against": "1/gm of 1.6 ohm and the 5 ohm degeneration", "limit": 0.55,
+     "against": "1/gm of 6.5 ohm and the 5 ohm degeneration; 1.15 ohm with the core's part", "limit": 0.8,
      "segments": [
          # each main device's emitter filled up to the Metal4 plate
          {"layers": ["Metal4"], "length": 0.0, "width": 9.25, "parallel": 4,
@@ -369,7 +369,7 @@ PATHS += [
           "cuts": {"TopVia1": fill("TopVia1", 53.62, 7.74), "TopVia2": fill("TopVia2", 53.36, 6.6)}},
      ]},
     {"name": "core, gain stage vss to east pin",
-     "against": "1/gm of 1.6 ohm and the 5 ohm degeneration", "limit": 0.11,
+     "against": "1/gm of 6.5 ohm and the 5 ohm degeneration; 1.15 ohm with the cell's part", "limit": 0.35,
      "segments": [
          # four 11.84 um strips of TopMetal2 with 2 um slits, taken as one bar, from the
          # landing's middle to the pad's

@@ -1,34 +1,28 @@
-"""Record run of the drawn returns: sp, noise and iso with each RF path's estimated R and L
-put into the extracted netlists, beside the same benches on the capacitance-only netlists.
+"""Record run of the drawn returns: sp, noise and iso on the blocks as extracted, and again
+with each RF path's estimated R and L put into a copy of the same netlist.
 
-    python3 benches/returns/run_returns.py [--corners tt slow_hot] [--out build/returns]
-
-Both runs keep the supply lead of the benches. The estimates come from layout/returns.py.
+A command bench (`signoff sim signoff/komet_rx.toml returns --corner tt`), because signoff
+takes no extracted netlist that holds inductors. Both runs keep the benches' supply lead.
+The estimates come from layout/returns.py.
 """
 
 import argparse
+import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT / "benches" / "returns"), str(ROOT / "layout")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "returns"), str(ROOT / "layout")]
 
 import insert  # noqa: E402
 import returns  # noqa: E402
+from benches.model import run_model  # noqa: E402
+from benches.post import noise_figure, sparams  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "komet_rx.toml"
-BENCHES = ("sp", "noise", "iso")
-FIGURES = {"sp": ("s21_db", "s11_max_db", "mu_min"), "noise": ("nf_db",), "iso": ("isolation_db",)}
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
-TIMEOUT_S = 900
-
-
-class RecordError(Exception):
-    pass
-
+BENCHES = ROOT / "benches"
+ISOLATION = re.compile(r"^isolation_db\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # where each drawn path is put, against the names of layout/returns.py's PATHS; paths
 # listed together lie in series
@@ -41,6 +35,10 @@ PLACES = {
     "gain_emitters": ["gain stage, emitters to vss pin", "core, gain stage vss to east pin"],
     "gain_decap": ["gain stage, load vdd to decap"],
 }
+
+
+class RecordError(Exception):
+    pass
 
 
 def estimates():
@@ -60,109 +58,83 @@ def estimates():
     return table
 
 
-def netlists(out, values):
-    """Copies of the extracted blocks and of the top netlist with the paths inserted."""
-    extracted = out / "extracted"
-    circuits = out / "circuits"
-    extracted.mkdir(parents=True, exist_ok=True)
-    circuits.mkdir(parents=True, exist_ok=True)
+def with_returns(cells, core, values):
+    """The cell netlist and the core subcircuit with every path put in."""
+    switch = insert.Subcircuit(cells, "trx_switch")
+    insert.shunt_return(switch, *values["rx_shunt"])
+    gain = insert.Subcircuit(switch.text(), "gain_stage")
+    insert.gain_emitters(gain, *values["gain_emitters"])
+    insert.decoupling(gain, *values["gain_decap"], label="gain_decap")
+    amplifier = insert.Subcircuit(gain.text(), "lna")
+    insert.decoupling(amplifier, *values["lna_decap"], label="lna_decap")
 
-    subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), "lna"], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
-    for cell in ("trx_switch", "gain_stage", "lna"):
-        source = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if not source.is_file():
-            raise RecordError(f"{source} is missing: run make first")
-        subckt = insert.Subcircuit(source.read_text(), cell)
-        if cell == "trx_switch":
-            insert.shunt_return(subckt, *values["rx_shunt"])
-        if cell == "gain_stage":
-            insert.gain_emitters(subckt, *values["gain_emitters"])
-            insert.decoupling(subckt, *values["gain_decap"], label="gain_decap")
-        if cell == "lna":
-            insert.decoupling(subckt, *values["lna_decap"], label="lna_decap")
-        (extracted / f"{cell}.spice").write_text(subckt.text())
-
-    core = insert.Subcircuit((ROOT / "circuits" / "komet_rx_core.sp").read_text(), "komet_rx_core")
-    insert.series_port(core, "rx", *values["rx_arm"], label="rx_arm")
-    insert.series_port(core, "tx", *values["tx_arm"], label="tx_arm")
-    insert.series_port(core, "e1", *values["lna_emitters"], label="lna_emitters")
-    (circuits / "komet_rx_core.sp").write_text(core.text())
-    shutil.copy(ROOT / "circuits" / "komet_rx.sp", circuits / "komet_rx.sp")
+    top = insert.Subcircuit(core, "komet_rx_core")
+    insert.series_port(top, "rx", *values["rx_arm"], label="rx_arm")
+    insert.series_port(top, "tx", *values["tx_arm"], label="tx_arm")
+    insert.series_port(top, "e1", *values["lna_emitters"], label="lna_emitters")
+    return amplifier.text(), top.text()
 
 
-def configuration(out):
-    """signoff/komet_rx.toml with the blocks and benches pointed at the copies."""
-    text = CONFIG.read_text()
-    folder = out.relative_to(ROOT)
-    for cell in ("trx_switch", "gain_stage"):
-        old = f'extracted = "build/extracted/{cell}.spice"'
-        if old not in text:
-            raise RecordError(f"{CONFIG.name} no longer reads {old}")
-        text = text.replace(old, f'extracted = "{folder}/extracted/{cell}.spice"')
-    old = 'name = "lna"\nlayout = "build/gds/lna.gds"\n'
-    if old not in text:
-        raise RecordError(f"{CONFIG.name} no longer lists the lna's layout as expected")
-    text = text.replace(old, old + f'extracted = "{folder}/extracted/lna.spice"\n')
-    decks = out / "benches"
-    decks.mkdir(parents=True, exist_ok=True)
-    for bench in BENCHES:
-        old = f'deck = "benches/{bench}.sp"'
-        if old not in text:
-            raise RecordError(f"{CONFIG.name} has no deck {old}")
-        shutil.copy(ROOT / "benches" / f"{bench}.sp", decks / f"{bench}.sp")
-        text = text.replace(old, f'deck = "{folder}/benches/{bench}.sp"')
-    path = out / "komet_rx_returns.toml"
-    path.write_text(text)
-    return path
+class Variant(run_model.Runner):
+    """The model bench's runner, with its own cell netlist and top netlist."""
+
+    def __init__(self, work, netlist, top):
+        super().__init__(work)
+        self.netlist, self.top = str(netlist), Path(top)
+
+    def deck(self, name, source, params=None, ports=(), control=()):
+        path = super().deck(name, source, params, ports, control)
+        text = path.read_text().replace(f".include {ROOT / 'circuits' / 'komet_rx.sp'}", f".include {self.top}")
+        path.write_text(text)
+        return path
 
 
-def simulate(config, bench, corner, out):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-               "--samples", "0", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    for line in done.stdout.splitlines():
-        match = RESULT.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
-            try:
-                return {name: float(pairs[name]) for name in FIGURES[bench]}
-            except (KeyError, ValueError):
-                break
-    raise RecordError(f"{bench} at {corner} gave no figures:\n{done.stdout}{done.stderr}")
+def figures(runner):
+    runner.simulate(runner.deck("sp", BENCHES / "sp.sp"), [])
+    found = sparams.figures(*sparams.read(runner.work / "chain.s2p"))
+    runner.simulate(runner.deck("noise", BENCHES / "noise.sp"), [])
+    values = noise_figure.read((runner.work / "noise.txt").read_text())
+    kelvin = float(run_model.setting("SIGNOFF_TEMP")) + 273.15
+    nf_db, _ = noise_figure.noise_figure(values, "rs", kelvin)
+    runner.simulate(runner.deck("iso", BENCHES / "iso.sp"), [])
+    matches = ISOLATION.findall((runner.work / "iso.log").read_text())
+    if len(matches) != 1:
+        raise RecordError(f"iso printed {len(matches)} isolation figures, not one")
+    return {"s21_db": found["s21_db"], "s11_max_db": found["s11_max_db"], "mu_min": found["mu_min"],
+            "nf_db": float(nf_db), "isolation_db": float(matches[0])}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corners", nargs="+", default=["tt", "slow_hot"])
-    parser.add_argument("--out", default="build/returns")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    out = (ROOT / args.out).resolve()
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
+    try:
+        if not args.out:
+            raise RecordError("no run folder: give --out or set SIGNOFF_DIR")
+        work = Path(args.out)
+        cells = Path(run_model.setting("SIGNOFF_NETLIST"))
+        values = estimates()
+        changed = work / "returns"
+        changed.mkdir(parents=True, exist_ok=True)
+        netlist, core = with_returns(cells.read_text(), (ROOT / "circuits" / "komet_rx_core.sp").read_text(), values)
+        (changed / "cells.spice").write_text(netlist)
+        (changed / "komet_rx_core.sp").write_text(core)
+        shutil.copy(ROOT / "circuits" / "komet_rx.sp", changed / "komet_rx.sp")
 
-    values = estimates()
-    print("path estimates from the drawing")
-    for name, (ohm, henry) in sorted(values.items()):
-        print(f"  {name:14s} R = {ohm:7.3f} ohm  L = {henry * 1e12:7.1f} pH")
-    netlists(out, values)
-    config = configuration(out)
-
-    print("\n| bench | corner | figure | capacitance only | with returns | difference |")
-    print("|---|---|---|---|---|---|")
-    for bench in BENCHES:
-        for corner in args.corners:
-            plain = simulate(CONFIG, bench, corner, out / "runs" / "plain")
-            loaded = simulate(config, bench, corner, out / "runs" / "returns")
-            for name in FIGURES[bench]:
-                difference = loaded[name] - plain[name]
-                print(f"| {bench} | {corner} | {name} | {plain[name]:.3f} | {loaded[name]:.3f} | {difference:+.3f} |")
+        plain = figures(run_model.Runner(work / "plain"))
+        loaded = figures(Variant(work / "loaded", changed / "cells.spice", changed / "komet_rx.sp"))
+    except (RecordError, run_model.RunError, insert.NetlistError, OSError, ValueError, KeyError) as error:
+        print(f"returns bench: {error}", file=sys.stderr)
+        return 1
+    for place, (ohm, henry) in sorted(values.items()):
+        print(f"{place}_ohm = {ohm:.4f}")
+        print(f"{place}_ph = {henry * 1e12:.2f}")
+    for name in plain:
+        print(f"{name} = {plain[name]:.4f}")
+        print(f"{name}_returns = {loaded[name]:.4f}")
+        print(f"{name}_change = {loaded[name] - plain[name]:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, insert.NetlistError, subprocess.SubprocessError, OSError, ValueError) as error:
-        sys.exit(f"run_returns.py: {error}")
+    sys.exit(main())
