@@ -54,7 +54,7 @@ xpkick1 kick_mid enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpkick2 kick detect kick_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xnkick1 kick detect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnkick2 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnstart gate kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; about 100 uA, 1.5 pF of gate line in 5 ns
+xnstart gate kick vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ; about 150 uA, 2 pF of gate line in 5 ns
 * The follower lifts sense to about one threshold below the kick, near its operating level,
 * so the driver conducts before the compensation capacitor has charged.
 xnstartsense vdd kick sense vss sg13_lv_nmos w=4u l=0.13u ng=1

@@ -3,7 +3,7 @@
 .include komet_rx_core.sp
 
 * coils outside the drawn core; the benches read the emitter coil's loss to find the lna current
-.param l_base=0.645n l_emitter=67.5p l_choke=1n
+.param l_base=0.645n l_emitter=67.5p l_choke=0.7n
 
 .subckt komet_rx ant tx out bias_en pchg rx_on tx_on vdd vss
 xcore ant tx rx b1 lna_base e1 o1 gain_base d2 out ib_lna ib_gain pc1 pc2 pchg rx_on tx_on vdd vss komet_rx_core

@@ -17,7 +17,7 @@ vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cblock_sp p1 i2_sp 10p
 xrsrc_sp vdd i2_sp 0 rppd w=4u l=0.85u b=0
 vchoke vdd dchoke 0
-xchoke_sp dchoke d2_sp coil l=1n
+xchoke_sp dchoke d2_sp coil l=0.7n
 vp2 out_sp 0 dc 0 ac 0 portnum 2 z0 50
 vsupply_sp vdd vdd_sp 0
 xsp i2_sp b2_sp d2_sp out_sp ibias_sp pc2 low vdd_sp 0 gain_stage
@@ -27,7 +27,7 @@ vsrc src 0 dc 0 ac 1
 rsrc src p1_noise 50
 cblock_noise p1_noise i2_noise 10p
 xrsrc_noise vdd i2_noise 0 rppd w=4u l=0.85u b=0
-xchoke_noise vdd d2_noise coil l=1n
+xchoke_noise vdd d2_noise coil l=0.7n
 rload_noise out_noise 0 50 noisy=0
 xnoise i2_noise b2_noise d2_noise out_noise ibias_noise pc2 low vdd 0 gain_stage
 
@@ -35,7 +35,7 @@ xnoise i2_noise b2_noise d2_noise out_noise ibias_noise pc2 low vdd 0 gain_stage
 vpc_pchg pc2_pchg 0 dc 0.8 ac 1
 xrsrc_pchg vdd i2_pchg 0 rppd w=4u l=0.85u b=0
 cblock_pchg i2_pchg 0 10p
-xchoke_pchg vdd d2_pchg coil l=1n
+xchoke_pchg vdd d2_pchg coil l=0.7n
 rload_pchg out_pchg 0 50
 xpchg i2_pchg b2_pchg d2_pchg out_pchg ibias_pchg pc2_pchg vdd vdd 0 gain_stage
 
