@@ -10,9 +10,11 @@ final voltage while the bias settles, so the macro reaches full gain within 40 n
 receive request. A sequencer clocked at 250 MHz orders bias enable, precharge release and
 switch state, and keeps the analog blocks and its own registers quiet in power-down.
 
-The base coil (0.7 nH), emitter coil (80 pH) and output choke (1 nH) are lumped coils
-with a Q of 10 at 10 GHz outside the drawn core. The switch, LNA and gain stage are drawn
-as one core (doc/layout.rst). The bias, fast-charge path and sequencer are netlists.
+The base coil (0.645 nH), emitter coil (67.5 pH) and output choke (0.7 nH) are lumped
+coils with a Q of 10 at 10 GHz outside the drawn core. The drawn routes to the base and
+emitter coils add 55 pH and 12.5 pH, so the match sees 0.7 nH and 80 pH. The switch, LNA
+and gain stage are drawn as one core, and a damped decoupling bank on vdd as a cell of its
+own (doc/layout.rst). The bias, fast-charge path and sequencer are netlists.
 
 Pins and supplies
 -----------------
@@ -35,7 +37,9 @@ Pins and supplies
      - Receive output, 50 ohm, AC coupled
    * - vdd, vss
      - supply
-     - Analog supply, 1.08 to 1.32 V
+     - Analog supply, 1.08 to 1.32 V. vdd is assumed to arrive through a bond wire and
+       pad of at most 1 nH and 0.5 ohm, which every RF bench carries. vss is the RF ground,
+       with TopMetal2 pads beside ant and beside out
    * - vddd
      - supply
      - Sequencer supply, the same range as vdd
@@ -117,6 +121,116 @@ change from TRANSMIT to RECEIVE passes through PRECHARGE. While both requests ar
 the sequencer holds TRANSMIT. tx_req from SLEEP never raises bias_en, pchg or rx_on.
 A request shorter than a clock cycle holds the clock gate open until the next rising
 edge, so it never makes a short clock pulse. Reset puts every output low at once.
+
+Blocks
+------
+
+Each block is one SPICE subcircuit in circuits/, drawn by its own script in layout/ where
+it is part of the core. The tables give the elements that set each block's figures, with
+their reason. Sizes are drawn sizes.
+
+.. list-table:: trx_switch
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Element
+     - Size
+     - Reason
+   * - Receive series arm, two high
+     - sg13_lv_nmos 250 um, 25 fingers, each
+     - 3.1 ohm a device; two high keep the receive loss near 1.1 dB
+   * - Receive shunt, two high
+     - 140 um, 14 fingers, each
+     - 9 ohm a device, sets isolation against the series arm's off capacitance
+   * - Transmit series and shunt, three high
+     - 80 um and 60 um
+     - small off capacitance at the antenna in receive; not yet sized for the power
+       amplifier
+   * - Gate and body feeds
+     - rppd 5 to 20 kohm
+     - far above the gate and body reactance at 10 GHz, 2.5 ns on the gates
+   * - Isolated p-wells
+     - one isolbox a device
+     - each body follows its own channel, so a stack divides its swing evenly
+
+.. list-table:: lna
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Element
+     - Size
+     - Reason
+   * - Main device
+     - 8 x npn13G2 Nx=5, 4 mA
+     - base resistance near 11 ohm for the noise figure
+   * - Load RL
+     - rppd 12 x 2.85 um, 68 ohm
+     - at most 0.35 V of drop at 85 C
+   * - Feedback Rf, Cf
+     - rppd 660 ohm, cap_cmim 0.3 pF
+     - with gm, the 50 ohm match over 8 to 12 GHz
+   * - Input Cin
+     - cap_cmim 26 x 26 um, 1 pF
+     - DC block of the base, part of the match with the 0.645 nH base coil
+   * - Emitter coil (outside the core)
+     - 67.5 pH, Q of 10
+     - with the drawn route's 12.5 pH, the 80 pH of the match
+   * - Local decap
+     - cap_cmim 2.2 pF in two pieces
+     - closes the load's 10 GHz current beside it
+   * - Mirror, base feed
+     - ratio 10, R_B 2 kohm
+     - N R_B in the reference base lead cancels the base current's drop
+
+.. list-table:: gain_stage
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Element
+     - Size
+     - Reason
+   * - Main device
+     - 4 x npn13G2 Nx=5, 4 mA
+     - 200 uA a unit of Nx
+   * - Degeneration Re
+     - 10 x rppd 4 x 0.5 um in parallel, 5 ohm
+     - gain a ratio of rppd (load against Re), loop gain near 0.8
+   * - Cascode and its reference
+     - sg13_lv_nmos 400 um / 100 fingers and 40 um / 10 fingers, gate at vdd
+     - 0.468 V of VCE at slow_cold; one 4 um finger for the matched pair
+   * - Load and choke
+     - rppd 170 ohm, 0.7 nH choke outside the core
+     - the choke resonates with d2 near 10 GHz, the load damps it
+   * - Output Cout, shunt
+     - cap_cmim 0.3 pF, rppd 1 kohm
+     - series arm of the output match; mu above 1 down to 0.1 GHz
+   * - Local decap
+     - cap_cmim 2 pF over the device rows
+     - closes the load, choke and cascode-gate current beside them
+
+.. list-table:: bias_gm, fastcharge and supply_decap
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Element
+     - Size
+     - Reason
+   * - Constant-gm core
+     - npn13G2 8:1, rppd 600 ohm
+     - 100 uA a branch; gm set by an rppd like the loads
+   * - Mirror outputs
+     - 4, 4 and 13 times iref
+     - a tenth of each stage's current, and both replicas in precharge
+   * - Start device
+     - sg13_lv_nmos 1.5 x 0.5 um
+     - pulls the gate line down until the core's own current ends it
+   * - Replicas
+     - 5 x Nx=1 (LNA), 4 x Nx=1 with 25 ohm (gain stage)
+     - each stage's current density and emitter drop, so the bases are released where
+       they settle
+   * - Decoupling bank
+     - 6 x cap_cmim 66 x 66 um, 39 pF, with rsil 5.9 ohm
+     - damps the supply lead's ring to a peak of 7.0 to 8.5 ohm over the corners
 
 Performance
 -----------
