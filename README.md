@@ -12,14 +12,17 @@ switch state. The macro works from 1.08 to 1.32 V over -40 to 85 C.
   tx ───────────────┐
                     │ trx_switch          lna                                   gain_stage
   ant ─[pad, ESD]───┼─ series ─ rx ─ Lb ─ b1 ─ Cin ─ base ─ npn13G2 ─ o1 ─ C ─ npn13G2 ─ sg13_lv CG ─ d2 ─ C ─ out
-                    │ shunt                               Rf+Cf, RL, Le                 choke to vdd ┘
-  bias_gm     PTAT currents to the mirror references in lna and gain_stage, and to fastcharge
-  fastcharge  replica base voltages, switched onto both bases while pchg is high
-  komet_rx_seq   bias_en, pchg, rx_on, tx_on
+                    │ shunt                               Rf+Cf, RL, Le             Re    choke to vdd ┘
+  bias_gm       PTAT currents to the mirror references in lna and gain_stage, and to fastcharge
+  fastcharge    replica base voltages, switched onto both bases while pchg is high
+  supply_decap  39 pF on vdd, damped by 5.9 ohm, beside the core
+  komet_rx_seq  bias_en, pchg, rx_on, tx_on
 ```
 
 Lb, Le and the choke are lumped coils with a Q of 10 at 10 GHz, outside the drawn core.
-Every other element is a kit device.
+Every other element is a kit device. The gain stage's gain is set by the ratio of its
+rppd load to 5 ohm of rppd emitter degeneration. Every RF bench feeds vdd through 1 nH and
+0.5 ohm, for the bond wire and pad, and the macro carries its own decoupling.
 
 ## Results
 
@@ -95,8 +98,10 @@ KLayout and OpenROAD. FLOW_HOME must name OpenROAD-flow-scripts' flow folder (de
 (default /opt/pdk). .ci/run installs the Python packages and calls `make test`.
 
 Longer runs are make targets outside CI, with their results in doc/: `make iip3` (the
-two-tone transient at tt), `make model-plots` and `make wake-plot` (the datasheet's
-curves), `make doc/seq_routed.png`, `make wake-from-transmit` and `make crossings`.
+two-tone transient at tt), `make returns` (sp, noise and iso at tt and slow_hot with
+each drawn return's estimated R and L put into the extracted blocks), `make model-plots`
+and `make wake-plot` (the datasheet's curves), `make doc/seq_routed.png`,
+`make wake-from-transmit` and `make crossings`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -105,11 +110,11 @@ everything that failed is on the pending list.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, coil, the drawn core komet_rx_core and the analog top komet_rx |
+| circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, supply_decap, coil, the drawn core komet_rx_core and the analog top komet_rx |
 | rtl/ | the sequencer, komet_rx_seq.sv |
-| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), the two-tone deck iip3, block decks in blocks/, the model bench in model/, the sequencer's testbench and reset test in seq/, post scripts in post/ |
+| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), the two-tone deck iip3, block decks in blocks/, the model bench in model/, the returns bench in returns/, the sequencer's testbench and reset test in seq/, post scripts in post/ |
 | model/ | the receive chain as equations, with its parameters from the block runs |
-| layout/ | gdstk drawings of trx_switch, lna, gain_stage and komet_rx_core, the PCell generator and the extraction of isolbox cells |
+| layout/ | gdstk drawings of trx_switch, lna, gain_stage, supply_decap and komet_rx_core, the PCell generator, the extraction of isolbox cells and the estimator of the RF paths' resistance and inductance (returns.py) |
 | flow/ | synthesis of the sequencer for the power-down bench, and the kit's stock OpenROAD flow on it (run_flow.sh) |
 | scripts/ | conversion of the synthesised sequencer to a SPICE netlist of kit cells |
 | signoff/ | the configurations (komet_rx, the drawn core komet_rx_core, the crossings), the locked limits and the pending list |
