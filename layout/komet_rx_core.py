@@ -242,8 +242,9 @@ def draw():
     _, vdd_y = switch_block.pin("vdd")
     _, vss_y = switch_block.pin("vss")
     _, lna_vss_y = lna_block.pin("vss")
-    # the switch's vss tie spans its return plate's height on Metal3 to Metal5 into the channel
-    _, plate_low = switch_block.point(0, trx_switch.RETURN_TOP)
+    # the switch's vss tie spans its return plate's height, slit and both strips, on Metal3 to
+    # Metal5 into the channel
+    _, plate_low = switch_block.point(0, trx_switch.RETURN_HIGH)
     _, plate_high = switch_block.point(0, trx_switch.RETURN_BOTTOM)
     rect(core, "Metal5", east, plate_low, channel[0] + 1.0, plate_high)
     rect(core, "Metal3", east, plate_low, channel[0] + SWITCH_TIE_REACH, plate_high)

@@ -27,6 +27,13 @@ NPN_LEFT, NPN_RIGHT = 3.35, 3.35
 NPN_BELOW = 3.33
 EMITTER_PITCH = 1.85
 
+# main emitters' landings, from the emitter away from the base line: the pcell's own Metal2
+# edge, Metal3 and Metal4 up to 0.35 short of the collector bar, Metal5 0.6 short of the decap
+EMITTER_EDGE = 0.785
+EMITTER_FILL = (0.78, 0.77)   # the pcell's emitter Metal2, on a 10 nm grid
+EMITTER_REACH = 3.55
+VIA4_REACH = 1.6
+
 
 def um(value):
     return f"{value:g}u"
@@ -227,11 +234,23 @@ def draw():
 
     # emitters: e1 stacked straight up to one TopMetal2 plate over the array and down to the
     # pin, the reference pairs on Metal3
+    # Via2 to Via4 are 9 ohm a cut, so each emitter's Metal2 is filled with cuts over its whole
+    # length, and Metal3 and Metal4 are spread away from the base line up to the collector bar.
+    # Metal2 itself stays on the emitter, because over the collector straps it cost S21. Metal5
+    # stops short of the decap's bottom plate, and the top levels keep the emitter's own stack.
     for pair in (left_pair, right_pair):
         for unit in pair:
-            for index, (y, _) in enumerate(rows):
-                via(cell, unit[index]["centre"], y, "Metal2", "TopMetal2", 16, 2,
-                    vt1_columns=7, vt1_rows=2, vt2_columns=3, vt2_rows=1)
+            for index, (y, flip) in enumerate(rows):
+                sign = -1 if flip else 1
+                x0, x1 = round(unit[index]["span"][0] + 0.2, 2), round(unit[index]["span"][1] - 0.2, 2)
+                emitter = sorted((y - sign * EMITTER_FILL[0], y + sign * EMITTER_FILL[1]))
+                landing = sorted((y - sign * EMITTER_EDGE, y + sign * EMITTER_REACH))
+                upper = sorted((y - sign * EMITTER_EDGE, y + sign * VIA4_REACH))
+                stack(cell, "Metal2", "Metal3", x0, round(emitter[0], 2), x1, round(emitter[1], 2))
+                stack(cell, "Metal3", "Metal4", x0, round(landing[0], 2), x1, round(landing[1], 2))
+                stack(cell, "Metal4", "Metal5", x0, round(upper[0], 2), x1, round(upper[1], 2))
+                via(cell, unit[index]["centre"], y, "Metal5", "TopMetal2", 16, 2,
+                    vt1_columns=7, vt1_rows=2, vt2_columns=4, vt2_rows=1)
     rect(cell, "TopMetal2", 0, bottom, array_right, row_a + 1.05)
     for y, flip in rows:
         low, high = (-0.77, 0.785) if flip else (-0.785, 0.77)

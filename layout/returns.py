@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trx_switch import ANT_OVERHANG, RETURN_BOTTOM, RETURN_TOP, SPINE, TRUNK, TRUNK_FEED, VIAS  # noqa: E402
+from lna import EMITTER_EDGE, EMITTER_FILL, EMITTER_REACH, VIA4_REACH  # noqa: E402
+from trx_switch import ANT_OVERHANG, RETURN_BOTTOM, RETURN_HIGH, RETURN_TOP, SPINE, TRUNK, TRUNK_FEED, VIAS  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
 TECH = KIT / "magic" / "ihp-sg13g2-extract.tech"
@@ -248,6 +249,8 @@ def cuts(levels, count):
 
 
 LOWER = ["Via2", "Via3", "Via4"]
+STRIP = RETURN_TOP - RETURN_BOTTOM
+EMITTER = 8.95            # a main lna device's emitter landing, across its five emitters
 SPINE_METALS = ["Metal2", "Metal3", "Metal4", "Metal5"]
 PLATE_METALS = SPINE_METALS + ["TopMetal1"]
 TRUNK_METALS = ["TopMetal1", "TopMetal2"]
@@ -274,17 +277,20 @@ PATHS = [
          combs(8), combs(7),
          {"layers": SPINE_METALS, "length": SPINE, "width": 8.08},
          combs(8), combs(7),
-         # vss spine, then the plate east to the vss pin
+         # vss spine, then the plate's two strips east to the vss pin. The bar is taken as
+         # wide as both strips, though the current enters the lower one from the spine over
+         # only 8 um of its height, so this inductance is on the low side.
          {"layers": ["Metal2"], "length": 9.0, "width": 8.08},
-         {"layers": PLATE_METALS, "length": 42.8, "width": RETURN_TOP - RETURN_BOTTOM, "joins": True,
-          "cuts": {**cuts(LOWER, fill("Via2", 46.9, 26.5)), "TopVia1": fill("TopVia1", 53.1, 26.5)}},
+         {"layers": PLATE_METALS, "length": 42.8, "width": 2 * STRIP, "joins": True,
+          "cuts": {**cuts(LOWER, fill("Via2", 46.9, STRIP) + fill("Via2", 49.5, STRIP)),
+                   "TopVia1": 2 * fill("TopVia1", 53.1, STRIP)}},
      ]},
     {"name": "core, switch vss pin to strap",
      "against": "shunt on resistance, 2 x 9 ohm (drawn by the core)", "limit": 1.8,
      "segments": [
          # Metal3 and Metal5 across the plate's whole height to the channel's vss, both
          # joined to the plate's own cut fill on one side and to the tie's fill on the other
-         {"layers": ["Metal3", "Metal5"], "length": 7.2, "width": RETURN_TOP - RETURN_BOTTOM},
+         {"layers": ["Metal3", "Metal5"], "length": 7.2, "width": RETURN_HIGH - RETURN_BOTTOM},
      ]},
     {"name": "switch, ant to rx",
      "against": "receive arm on resistance, 2 x 3.1 ohm", "limit": 0.62, "counted_in": "l_base",
@@ -322,9 +328,13 @@ PATHS = [
     {"name": "lna, emitters to e1",
      "against": "1/gm of 6.5 ohm and the 80 pH coil", "limit": 0.65, "counted_in": "l_emitter",
      "segments": [
-         # each main device's stack, Metal2 to TopMetal2
+         # each main device's emitter Metal2 filled with cuts, Metal3 and Metal4 spread past it,
+         # Via4 over the part under Metal5, then its own stack to TopMetal2 (the fills taken
+         # whole, though the current enters them from the emitter's edge)
          {"layers": ["TopMetal2"], "length": 0.0, "width": 6.44, "parallel": 8,
-          "cuts": {**cuts(LOWER, 32), "TopVia1": 14, "TopVia2": 3}},
+          "cuts": {"Via2": fill("Via2", EMITTER, sum(EMITTER_FILL)),
+                   "Via3": fill("Via3", EMITTER, EMITTER_EDGE + EMITTER_REACH),
+                   "Via4": fill("Via4", EMITTER, EMITTER_EDGE + VIA4_REACH), "TopVia1": 14, "TopVia2": 4}},
          # mean way along the rows to the middle, then down the plate to the pin
          {"layers": ["TopMetal2"], "length": 20.8, "width": 8.76},
          {"layers": ["TopMetal2"], "length": 18.5, "width": 20.0},

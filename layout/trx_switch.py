@@ -39,6 +39,9 @@ ANT_OVERHANG = 1.15       # ant's top metals over its own combs, for a second To
 TRUNK_FEED = 8.0
 RETURN_TOP = 20.0         # vss plate east of the receive shunt, over the channel
 RETURN_BOTTOM = -6.5
+RETURN_SLIT = 2.0         # second strip of the plate past a slit, so that neither is over 30 um wide
+RETURN_HIGH = 2 * RETURN_TOP + RETURN_SLIT - RETURN_BOTTOM
+RETURN_JOIN = 6.0         # metal across the slit at the spine's end
 VDD_RISER = 2.5           # the vdd riser's inner edge, in from the east edge
 CUT_GAP = 0.2             # keeps two fills' cuts apart where their metals join
 
@@ -240,6 +243,22 @@ def shunt_return(cell, rx_vss, tx_vss, east):
     return (RETURN_BOTTOM + RETURN_TOP) / 2
 
 
+def upper_return(cell, rx_vss, east):
+    """Second strip of the return plate, past a slit, joined across it at both ends. Its
+    west join meets the plate only, clear of the spine."""
+    inner = east - VDD_RISER - 1.0
+    low = RETURN_TOP + RETURN_SLIT
+    for layer, end in (("Metal2", inner), ("Metal3", east), ("Metal4", inner)):
+        rect(cell, layer, rx_vss[0], low, end, RETURN_HIGH)
+        rect(cell, layer, end - RETURN_JOIN, RETURN_TOP, end, low)
+    for layer in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        rect(cell, layer, rx_vss[0], RETURN_TOP, rx_vss[0] + RETURN_JOIN, low)
+    for layer in ("Metal5", "TopMetal1"):
+        rect(cell, layer, east - RETURN_JOIN, RETURN_TOP, east, low)
+    stack(cell, "Metal2", "Metal5", rx_vss[0], low, inner, RETURN_HIGH)
+    stack(cell, "Metal5", "TopMetal1", rx_vss[0], low, east, RETURN_HIGH)
+
+
 def draw():
     cell = gdstk.Cell("trx_switch")
     rx_spines, rx_bus = switch_row(cell, RX_ROW, RX_NODES, 1)
@@ -299,6 +318,7 @@ def draw():
     rect(cell, "TopMetal1", tx - TRUNK / 2, tx_low - TRUNK_FEED, tx + TRUNK / 2, row_edge)
     stack(cell, "TopMetal1", "TopMetal2", tx - TRUNK / 2, tx_low - TRUNK_FEED, tx + TRUNK / 2, tx_low - CUT_GAP)
     vss_y = shunt_return(cell, rx_vss, tx_vss, east)
+    upper_return(cell, rx_vss, east)
 
     label(cell, "TopMetal2", "ant", west - 0.5, channel)
     label(cell, "TopMetal2", "rx", rx, top - 0.5)

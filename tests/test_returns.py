@@ -140,3 +140,49 @@ def test_paths_over_their_limit_are_marked(kit):
 def test_names_are_unique():
     names = [path["name"] for path in returns.PATHS]
     assert len(names) == len(set(names))
+
+
+def _shapes(cell, layer):
+    from devices import LAYERS
+    number, datatype = LAYERS[layer]
+    return cell.get_polygons(layer=number, datatype=datatype)
+
+
+def _centres_in(shapes, x0, y0, x1, y1):
+    count = 0
+    for shape in shapes:
+        (left, bottom), (right, top) = shape.bounding_box()
+        if x0 < (left + right) / 2 < x1 and y0 < (bottom + top) / 2 < y1:
+            count += 1
+    return count
+
+
+def test_lna_emitter_cuts_follow_the_drawing():
+    import lna
+    cell = lna.draw()
+    path = next(path for path in returns.PATHS if path["name"] == "lna, emitters to e1")
+    listed = path["segments"][0]["cuts"]
+
+    # first main device of the upper row, its emitter at (3.35, 0)
+    left = lna.NPN_LEFT - 0.975 + 0.2
+    right = left + returns.EMITTER
+    reaches = {"Via2": lna.EMITTER_FILL[1], "Via3": lna.EMITTER_REACH, "Via4": lna.VIA4_REACH}
+    for cut, reach in reaches.items():
+        drawn = _centres_in(_shapes(cell, cut), left, -lna.EMITTER_EDGE, right, reach)
+        assert drawn == listed[cut], cut
+
+
+def test_return_plate_has_both_strips():
+    import gdstk
+    import trx_switch
+    cell = trx_switch.draw()
+    (_, _), (east, _) = cell.bounding_box()
+    middle = east - 20.0
+    upper = (trx_switch.RETURN_TOP + trx_switch.RETURN_SLIT + trx_switch.RETURN_HIGH) / 2
+    slit = trx_switch.RETURN_TOP + trx_switch.RETURN_SLIT / 2
+    for layer in ("Metal3", "Metal5", "TopMetal1"):
+        shapes = _shapes(cell, layer)
+        assert any(gdstk.inside([(middle, upper)], shape)[0] for shape in shapes), layer
+        assert not any(gdstk.inside([(middle, slit)], shape)[0] for shape in shapes), layer
+    plate = next(path for path in returns.PATHS if path["name"] == "switch, receive shunt to vss")["segments"][-1]
+    assert plate["width"] == pytest.approx(2 * (trx_switch.RETURN_TOP - trx_switch.RETURN_BOTTOM))
