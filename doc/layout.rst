@@ -2,7 +2,8 @@ Drawn core
 ==========
 
 The switch, LNA and gain stage are drawn as three cells by short gdstk scripts in
-layout/, and komet_rx_core places and wires them. Every device is a kit PCell,
+layout/, and komet_rx_core places and wires them. The decoupling bank is drawn as a
+fourth cell, supply_decap, and checked with the core in signoff/komet_rx_core.toml. Every device is a kit PCell,
 generated one size at a time in KLayout (layout/pcell.py) and placed with straight
 metal. `make` writes the GDS to build/gds/. The picture is made by
 doc/plot_layout.py from that GDS.
@@ -19,14 +20,17 @@ doc/plot_layout.py from that GDS.
      - 133.2 x 178.5 um
      - 23767 um2
    * - lna
-     - 139.5 x 36.0 um
-     - 5025 um2
+     - 139.5 x 41.5 um
+     - 5792 um2
    * - gain_stage
-     - 117.2 x 44.5 um
-     - 5217 um2
+     - 136.7 x 45.5 um
+     - 6222 um2
    * - komet_rx_core
-     - 284.3 x 178.5 um
-     - 50734 um2
+     - 317.2 x 215.7 um
+     - 68416 um2
+   * - supply_decap
+     - 225.4 x 137.2 um
+     - 30922 um2
 
 Floorplan
 ---------
@@ -36,17 +40,34 @@ on the south edge. Its receive and transmit rows face each other across a row of
 substrate ties, and every device sits in its own isolbox with its gate, body and n-well
 resistors in a column beside it. Each ring is tied by an ntap1 just outside the isolbox
 marker, because the kit's LVS deck reads no well tap under it. The series and shunt
-devices are the kit's rfnmos, whose source and drain stripes are combed out to spines
-on Metal2 only.
+devices are the kit's rfnmos, whose source and drain stripes are combed out to spines on
+Metal2, stacked up to Metal5 past the rows. The receive shunt's vss spine opens onto a
+plate from Metal2 to TopMetal1, 26.5 um wide, which runs to the switch's vss pin on its
+east edge.
 
-A channel of vdd and vss straps on Metal5 separates the switch from the amplifiers. The
-LNA lies along the south edge, its eight main HBTs in two rows with the four mirror
-references at the centre, Cin on the west end (b1) and Cf on the east end. The gain stage
-stands above it, turned so that its input faces the LNA's o1, with its four main HBTs
-interdigitated with their two replicas (q1 qref1 q2 q3 qref2 q4) and the cascode beside
-its reference MOS, each in its own isolbox. o1 joins the two on TopMetal2. The coil pins
-(rx, b1, e1, d2) and the RF ports are on TopMetal2 at the edges, and every port and
-probed net is labelled on its metal.
+Supplies run as stacked pairs, vss on Metal5 under vdd on TopMetal1, 1.34 um apart: a
+channel pair between the switch and the amplifiers, a band between the LNA and the gain
+stage, a column beside the gain stage on the east edge, and two arms west over the
+switch's resistor fields. vss is brought out on TopMetal2 pads beside ant on the west
+edge and beside out and d2 on the east edge, which are the RF ports' grounds. Each block
+joins the pairs through via stacks as large as its neighbours allow.
+
+The LNA lies along the south edge, its eight main HBTs in two rows with the four mirror
+references at the centre, Cin on the west end (b1) and Cf on the east end. Its emitters
+rise on filled stacks to one TopMetal2 plate over the array and down to e1, and its
+2.2 pF decap lies over the load. The gain stage stands above it, turned so that its input
+faces the LNA's o1 and its output edge faces east. Its four main HBTs sit in one row with
+their two replicas in the middle (q1 q2 qref1 qref2 q3 q4), the ten degeneration
+resistors along the row, and the 2 pF decap over both. The cascode (400 um in 100 fingers
+of 4 um) and its reference MOS (40 um in 10 fingers of 4 um) lie side by side in one
+orientation, each in its own isolbox, a ratio of ten at one finger width. The emitters
+reach a TopMetal2 landing on the east edge, which the core carries to the east vss pad.
+o1 joins the two stages on TopMetal2. The coil pins (rx, b1, e1, d2) and the RF ports are
+on TopMetal2 at the edges, and every port and probed net is labelled on its metal.
+
+The decoupling bank, supply_decap, is a cell of its own beside the core: six cap_cmim of
+66 x 66 um with their bottom plates on one Metal5 sheet, their top plates on one
+TopMetal1 sheet (vdd), and an rsil of 10 x 7.2 um from the Metal5 sheet to vss.
 
 Extraction
 ----------

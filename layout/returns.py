@@ -386,7 +386,7 @@ PATHS += [
          {"layers": ["TopMetal2"], "length": 25.3, "width": 47.4},
      ]},
     {"name": "gain stage, load vdd to decap",
-     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "against": "170 ohm load and the 0.7 nH choke", "limit": 0.5,
      "segments": [
          {"layers": ["Metal1"], "length": 0.0, "width": 3.55,
           "cuts": {**cuts(["Via1"] + LOWER, fill("Via1", 3.55, 9.87)), "TopVia1": fill("TopVia1", 3.55, 9.87)}},
@@ -406,13 +406,13 @@ PATHS += [
           "cuts": {**cuts(LOWER, fill("Via2", *GAIN_WEST_STACK)), "TopVia1": fill("TopVia1", *GAIN_WEST_STACK)}},
      ]},
     {"name": "gain stage, vdd pin to decap",
-     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "against": "170 ohm load and the 0.7 nH choke", "limit": 0.5,
      "segments": [
          # the pin is on the TopMetal1 that widens the decap's plate at its west end
          {"layers": ["TopMetal1"], "length": 9.0, "width": 8.3},
      ]},
     {"name": "core, gain stage vdd join",
-     "against": "170 ohm load and the 1 nH choke", "limit": 0.5,
+     "against": "170 ohm load and the 0.7 nH choke", "limit": 0.5,
      "segments": [
          {"layers": ["TopMetal1"], "length": 2.5, "width": 8.3},
      ]},
