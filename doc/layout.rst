@@ -110,6 +110,106 @@ passes for all three. With the receive shunt's ground strap dropped
 source is on a net of its own, but signoff counts that as an error, not as a catch, so
 the fault stays on the pending list.
 
+Returns and supplies
+--------------------
+
+The sign-off netlists carry wiring capacitance only, and Magic extracts no inductance, so
+every path that carries RF current is drawn so that its impedance at 10 GHz is small
+against what it works with, and each is estimated from the drawing by layout/returns.py.
+Its resistance is the squares of each segment at the kit's sheet resistance plus its via
+cuts at the kit's cut resistance, both read from the kit's Magic extraction rules. Its
+inductance is the partial self-inductance of each straight run, with the mutual
+inductance of its return where the two run as a stacked pair, from the conductor heights
+of the kit's typical ITF stack. Every figure below is an estimate. Where a path's
+inductance is counted in an outside coil (the receive arm in the base coil, the LNA's
+emitter route in the emitter coil) the coil is made smaller by it and only the
+resistance is held to the limit.
+
+The table is printed by ``python3 layout/returns.py`` on commit fa14888:
+
+::
+
+   RF current paths at 10 GHz (estimates from the drawn geometry)
+   path                                   R ohm    L pH  |Z| ohm   limit  held     against
+   switch, receive shunt to vss           0.348    18.1     1.19    1.80  |Z|      shunt on resistance, 2 x 9 ohm
+   core, switch vss pin to strap          0.006     1.3     0.08    1.80  |Z|      shunt on resistance, 2 x 9 ohm (drawn by the core)
+   switch, ant to rx                      0.585    55.4     3.53    0.62  R        receive arm on resistance, 2 x 3.1 ohm; L counted in l_base
+   switch, ant to tx                      1.232    55.5     3.70    2.90  R        transmit arm on resistance, 3 x 9.7 ohm; L counted in the transmit port's match
+   lna, emitters to e1                    0.128    12.5     0.80    0.65  R        1/gm of 6.5 ohm and the 80 pH coil; L counted in l_emitter
+   lna, load vdd to decap                 0.297     0.6     0.30    0.50  |Z|      68 ohm load
+   lna, decap vss to ties                 0.269     2.3     0.30    0.50  |Z|      68 ohm load
+   gain stage, emitters to vss pin        0.282     4.3     0.39    0.80  |Z|      1/gm of 6.5 ohm and the 5 ohm degeneration; 1.15 ohm with the core's part
+   core, gain stage vss to east pin       0.006     4.8     0.30    0.35  |Z|      1/gm of 6.5 ohm and the 5 ohm degeneration; 1.15 ohm with the cell's part
+   gain stage, load vdd to decap          0.336     1.8     0.35    0.50  |Z|      170 ohm load and the 0.7 nH choke
+   gain stage, cascode gate to decap      0.324     5.5     0.47    0.50  |Z|      cascode gate, about 0.4 pF
+   gain stage, vdd pin to decap           0.020     2.4     0.15    0.50  |Z|      170 ohm load and the 0.7 nH choke
+   core, gain stage vdd join              0.005     0.3     0.02    0.50  |Z|      170 ohm load and the 0.7 nH choke
+   core, lna vss join                     0.408     1.4     0.42    0.50  |Z|      68 ohm load
+   core, lna vdd join                     0.396     0.7     0.40    0.50  |Z|      68 ohm load
+
+The core's short TopMetal2 run from the gain stage's landing to the east vss pad is over
+its own share by inductance, while the gain stage's emitter path as a whole, cell and
+core, is 0.29 ohm and 9.1 pH, 0.64 ohm at 10 GHz against 1.15 ohm. The LNA's emitter
+route is 0.13 ohm against 0.65 ohm.
+
+The returns bench puts these estimates into a copy of the extracted netlists (the shunt
+return at the shunt's vss terminal, the emitter routes at the degeneration resistors and
+at e1, the decap routes in series with each block's decap, the arms at rx and tx) and
+runs sp, noise and iso beside the capacitance-only netlists, with the supply lead in
+place. It is a command bench, because signoff takes no extracted netlist with inductors,
+and runs by ``make returns`` outside CI. On commit fa14888:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, capacitance only
+     - tt, with R and L
+     - slow_hot, capacitance only
+     - slow_hot, with R and L
+   * - S21 at 10 GHz
+     - 14.30 dB
+     - 13.74 dB
+     - 12.28 dB
+     - 11.84 dB
+   * - S11, 8 to 12 GHz
+     - -8.56 dB
+     - -9.58 dB
+     - -9.14 dB
+     - -10.16 dB
+   * - mu, 0.1 to 40 GHz
+     - 1.043
+     - 1.047
+     - 1.035
+     - 1.040
+   * - Noise figure at 10 GHz
+     - 4.21 dB
+     - 4.29 dB
+     - 5.37 dB
+     - 5.44 dB
+   * - Isolation, transmit state
+     - 26.26 dB
+     - 25.05 dB
+     - 24.32 dB
+     - 23.35 dB
+
+S21 falls by 0.56 and 0.44 dB and isolation by 1.21 and 0.97 dB, outside the 0.3 dB that
+the design review asks, so the record stands on the pending list after three recorded
+attempts (doc/attempts/returns_record_N.txt). Taken one place at a time at tt (scratch
+copies of the bench's decks on a853e8d, the same drawing, not kept), the gain
+stage's emitter route costs 0.31 dB of S21, mostly its 0.29 ohm, and the LNA's emitter
+route 0.27 dB, of which 0.16 dB is the 12.5 pH that the capacitance-only netlist leaves
+out of the emitter coil. The receive shunt's return costs 0.68 dB of isolation and the
+receive arm 0.57 dB. S11 stays below -7 dB. With the returns put in, S21 at slow_hot is
+still 0.84 dB above the 11 dB of the own row s21_margin.
+
+signoff's own resistance extraction (parasitics = "rc" on the lna) was tried on a
+scratch configuration. It costs about 1.2 s a run, but Magic ties every npn13G2
+terminal to one point, so it overstates the base line and gives the emitter route no
+resistance, and it was not kept in CI. It did find a 6.75 ohm via stack in the LNA's
+input and 15 ohm of wiring in its mirror reference, both since redrawn
+(doc/design_notes.rst).
+
 What the extraction changed
 ---------------------------
 
