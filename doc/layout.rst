@@ -87,28 +87,33 @@ extracted by Magic through signoff.
      - Wiring capacitance kept
      - Magic's
    * - trx_switch
-     - 766 fF
-     - 985 fF
+     - 803 fF
+     - 1023 fF
    * - gain_stage
-     - 132 fF
-     - 139 fF
+     - 431 fF
+     - 443 fF
    * - komet_rx_core
-     - 1132 fF
-     - 1369 fF
+     - 2107 fF
+     - 2355 fF
    * - lna
-     - Magic's own, 159 fF
+     - Magic's own, 220 fF
      -
 
-The first three lines are from the extraction script's report in the build of .ci/run
-on a3b7286. The lna's figure is signoff's pex of that cell alone, in a scratch
-configuration of kind analog that is not kept in the project.
+The first three lines are from the extraction script's report in `make` on commit
+ccbc0ef. The lna's figure is signoff's pex of that cell alone, in a scratch
+configuration of kind analog that is not kept in the project, on the same commit. The
+decoupling bank is extracted by Magic through signoff, and checked by DRC, LVS and pex
+with the core in signoff/komet_rx_core.toml.
 
 LVS of the cells that hold isolbox can't run in signoff 1.6c, which refuses isolbox in a
 schematic. The pex check, which matches the project's extraction against the schematic,
-passes for all three. With the receive shunt's ground strap dropped
-(tests/faults/layout_shunt_strap.patch), pex refuses the extraction because rx_shunt2's
-source is on a net of its own, but signoff counts that as an error, not as a catch, so
-the fault stays on the pending list.
+passes for all three. With the receive shunt's ground strap and the return plate's hold on
+its vss spine dropped (tests/faults/layout_shunt_strap.patch), pex refuses the extraction
+because rx_shunt2's source is on a net of its own, but signoff counts that as an error,
+not as a catch, so the fault stays on the pending list. The layout fault that a row
+catches doubles every switch device's stripes on Metal3 to Metal5
+(tests/faults/layout_stacked_stripes.patch): isolation falls to 19.15 dB at slow_cold and
+18.46 dB at slow_hot (iso on a patched copy of ccbc0ef), under the 20 dB row.
 
 Returns and supplies
 --------------------
@@ -213,7 +218,9 @@ input and 15 ohm of wiring in its mirror reference, both since redrawn
 What the extraction changed
 ---------------------------
 
-Both columns are whole `signoff run` results of commit f2a82d6 on a clean clone, with
+This comparison is of the earlier design, with the bare 2 mA gain stage, the 1 nH choke,
+the first drawing of the returns and an ideal supply. It was not rerun on the present
+design. Both columns are whole `signoff run` results of commit f2a82d6 on a clean clone, with
 signoff 1.6c. The circuits, layout and benches of bb595f7 differed from them only in
 comments, and its worst figures agreed with the extracted column. The run in the README
 is of a later commit, whose gate-line kick and sequencer changed the wake-up and sleep
