@@ -439,8 +439,9 @@ phase and is the lower of the two, which doc/design_notes.rst explains.
 Curves
 ------
 
-The curves are drawn by doc/plot_model.py and doc/plot_wake.py from the model bench and
-the wake bench of the sign-off run named above. S21 and S11 over frequency, from the
+The curves are drawn by doc/plot_model.py and doc/plot_wake.py from the model bench at
+each corner (make model-plots) and the wake bench at tt (make wake-plot), both run on
+commit fa14888 with the blocks extracted and the supply lead in place. S21 and S11 over frequency, from the
 model at each corner (lines) and from the transistor chain's S-parameter run that the
 model bench makes at the same corner (dots), with the three blocks extracted:
 
