@@ -80,7 +80,7 @@ Modes
      - 0
      - 0
      - 0
-     - 2.90 uA at most, 85 C (the sign-off run under Performance)
+     - 3.07 uA at most, 85 C (the sign-off run under Performance)
    * - PRECHARGE
      - 1
      - 1
@@ -92,7 +92,7 @@ Modes
      - 0
      - 1
      - 0
-     - 8.64 mW at tt (the same run)
+     - 11.23 mW at tt (the same run)
    * - TRANSMIT
      - 0
      - 0
@@ -246,12 +246,13 @@ as netlists. "Model" means the Python model (model/komet_rx_model.py) with its p
 from block runs at the same corner, themselves on the extracted blocks.
 
 The figures are from the whole sign-off run inside .ci/run on a clean clone of commit
-f8ad09f (signoff 1.6c, 22 min 53 s on 8 cores), whose verdict on signoff/komet_rx.toml
-was SIGNOFF PASS with its four planted faults caught. The last two rows are from
-signoff/komet_rx_core.toml in the same run, on the extracted core alone. Rows marked
-"own row" are the project's own, beside the specification's. signoff labels the rows
-"on the schematic" because the bias, fast-charge path and coils stay netlists, although
-the three drawn blocks are extracted in every bench that holds them.
+7110ba3 (signoff 1.6c, 32 min 35 s on 8 cores), whose verdict on signoff/komet_rx.toml
+was SIGNOFF PASS with its five planted faults caught. Every RF bench feeds vdd through
+1 nH and 0.5 ohm. The last two rows are from signoff/komet_rx_core.toml in the same run,
+on the extracted core alone. Rows marked "own row" are the project's own, beside the
+specification's. signoff labels the rows "on the schematic" because the bias, fast-charge
+path, decoupling bank and coils stay netlists, although the three drawn blocks are
+extracted in every bench that holds them.
 
 .. list-table::
    :header-rows: 1
@@ -265,81 +266,81 @@ the three drawn blocks are extracted in every bench that holds them.
      - Source
    * - S11, worst from 8 to 12 GHz
      - at most -7 dB
-     - -9.9301 dB
+     - -8.1613 dB
      - fast_hot
-     - 2.93 dB
+     - 1.16 dB
      - extracted
    * - S21 at 10 GHz, switch included
      - at least 10 dB
-     - 10.915 dB
+     - 12.281 dB
      - slow_hot
-     - 0.915 dB
+     - 2.28 dB
      - extracted
    * - S21 at 10 GHz over mismatch, gain untrimmed
      - at least 10 dB
-     - 11.437 dB
-     - tt sample 1
-     - 1.44 dB
+     - 13.354 dB
+     - tt sample 7
+     - 3.35 dB
      - extracted
    * - Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz
      - at least 1
-     - 1.0984
-     - slow_hot
-     - 0.0984
+     - 1.0349
+     - slow_cold
+     - 0.0349
      - extracted
    * - Noise figure at 10 GHz, switch and coil losses included, from .noise
      - at most 6 dB
-     - 5.2343 dB
+     - 5.3662 dB
      - slow_hot
-     - 0.766 dB
+     - 0.634 dB
      - extracted, .noise
    * - Noise figure at 10 GHz, stretch
      - at most 5 dB
-     - 5.2343 dB
+     - 5.3662 dB
      - slow_hot
-     - missed by 0.234 dB
+     - missed by 0.366 dB
      - extracted, .noise
    * - Transmit state, isolation from the transmit port to the LNA input at 10 GHz
      - at least 20 dB
-     - 23.998 dB
+     - 24.318 dB
      - slow_hot
-     - 4 dB
+     - 4.32 dB
      - extracted
    * - Wake request to S21 within 1 dB of final, transient with a 10 GHz tone
      - at most 40 ns
-     - 24.856 ns
+     - 20.969 ns
      - fast_cold
-     - 15.1 ns
+     - 19.0 ns
      - extracted, RTL in d_cosim
    * - Wake-up time over mismatch of the precharge replicas
      - at most 40 ns
-     - 26.382 ns
-     - tt sample 6
-     - 13.6 ns
+     - 21.21 ns
+     - tt sample 5
+     - 18.8 ns
      - extracted, RTL in d_cosim
    * - Whole macro after wake-up, transient S21 at 10 GHz, typical corner
      - at least 10 dB
-     - 12.997 dB
+     - 14.246 dB
      - tt
-     - 3 dB
+     - 4.25 dB
      - extracted, RTL in d_cosim
    * - Whole macro after wake-up, transient S21 at 10 GHz
      - at least 10 dB
-     - 10.879 dB
+     - 12.228 dB
      - slow_hot
-     - 0.879 dB
+     - 2.23 dB
      - extracted, RTL in d_cosim
    * - Active power, both supplies
      - at most 16 mW
-     - 8.6415 mW
+     - 11.234 mW
      - tt
-     - 7.36 mW
+     - 4.77 mW
      - extracted, RTL in d_cosim
    * - Power-down supply current at 85 C, both supplies
      - at most 10 uA
-     - 2.8959 uA
+     - 3.0677 uA
      - fast_cold temp=85
-     - 7.1 uA
+     - 6.93 uA
      - extracted, synthesised sequencer
    * - Constant-gm reference current after a start from zero
      - at least 5 uA
@@ -349,15 +350,15 @@ the three drawn blocks are extracted in every bench that holds them.
      - schematic (bias_gm)
    * - Model S21 at 10 GHz against the transistors, magnitude of the difference
      - at most 1 dB
-     - 0.3978 dB
+     - 0.5124 dB
      - slow_hot
-     - 0.602 dB
+     - 0.488 dB
      - model against extracted
    * - IIP3 at 10 GHz from the model, stretch
      - at least -10 dBm
-     - -20.776 dBm
+     - -13.771 dBm
      - fast_cold
-     - missed by 10.8 dB
+     - missed by 3.77 dB
      - model
    * - Self-checking sequencer bench, failed checks
      - at most 0
@@ -391,50 +392,62 @@ the three drawn blocks are extracted in every bench that holds them.
      - routed sequencer
    * - Start-up device current after settling, as a share of iref (own row)
      - at most 1 %
-     - 0.0080941 %
+     - 0.012256 %
      - fast_cold temp=85
-     - 0.992 %
+     - 0.988 %
      - schematic (bias_gm)
    * - Phase margin of the constant-gm loop, broken between sense and drive (own row)
      - at least 45 deg
-     - 51.97 deg
+     - 52.91 deg
      - fast_cold temp=-40
-     - 6.97 deg
+     - 7.91 deg
      - schematic (bias_gm)
+   * - S21 at 10 GHz, a decibel above the specification's limit (own row)
+     - at least 11 dB
+     - 12.281 dB
+     - slow_hot
+     - 1.28 dB
+     - extracted
    * - S21 at 10 GHz from the model, built from the block runs (own row)
      - at least 10 dB
-     - 11.312 dB
+     - 12.793 dB
      - slow_hot
-     - 1.31 dB
+     - 2.79 dB
      - model
    * - S21 at 10 GHz through the extracted core, switch included
      - at least 10 dB
-     - 10.957 dB
+     - 12.309 dB
      - slow_hot
-     - 0.957 dB
+     - 2.31 dB
      - extracted core
    * - Area of the drawn core
      - no limit
-     - 50734 um2
+     - 68416 um2
      - bounding box
      - 
      - layout
 
-The wake-up time per corner is 21.2 ns at tt, 21.1 ns at slow_cold and slow_hot,
-24.9 ns at fast_cold and 24.2 ns at fast_hot. The model agrees with the transistors'
-S21 at 10 GHz within 0.30 dB at tt, 0.33 dB at slow_cold, 0.40 dB at slow_hot, 0.22 dB
-at fast_cold and 0.26 dB at fast_hot. Its noise figure at 10 GHz is within 0.12 dB of
-the transistors' at every corner and its S11 within 0.18 dB, from the same run.
+The wake-up time per corner is 20.56 ns at tt, 20.66 ns at slow_cold, 20.62 ns at
+slow_hot, 20.97 ns at fast_cold and 20.61 ns at fast_hot. S21 at 10 GHz is 14.30, 13.12,
+12.28, 15.75 and 15.47 dB at the same corners, and the noise figure 4.21, 3.83, 5.37, 3.20
+and 4.51 dB. S22 from 8 to 12 GHz is -4.0 to -5.0 dB, worse than the -9 dB of the bare
+2 mA gain stage, because the wider cascode's drain loads the output (doc/design_notes.rst).
+The model agrees with the transistors' S21 at 10 GHz within 0.40 dB at tt, 0.42 dB at
+slow_cold, 0.51 dB at slow_hot, 0.31 dB at fast_cold and 0.37 dB at fast_hot, from the
+same run. With each drawn return's estimated resistance and inductance put into the
+extracted blocks (make returns, doc/layout.rst), S21 at slow_hot reads 11.84 dB.
 
 The noise figure is a .noise analysis of the chain held in the receive state by static
 levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
 analysis, so the noise that the clocked logic couples into the chain is not simulated
 and the figure is an estimate in that respect. IIP3 comes from the model and is an
-estimate. A two-tone transient of the transistor chain at tt with the blocks extracted
-(make iip3 on the circuits of f8ad09f) gives
--14.8 dBm (-40 dBm a tone, 10 and 10.01 GHz, the 9.99 GHz product the worse side), against
--17.6 dBm from the model at the same corner. The model adds the two stages' products in
-phase and is the lower of the two, which doc/design_notes.rst explains.
+estimate: -11.0 dBm at tt, -12.5 dBm at slow_cold, -8.7 dBm at slow_hot, -13.8 dBm at
+fast_cold and -9.9 dBm at fast_hot in the same run. Referred to the antenna, the gain
+stage's own intercept is -10.2, -11.6, -7.8, -13.1 and -9.3 dBm at those corners and the
+LNA's -3.1, -5.3, -1.6, -5.2 and -1.3 dBm, so the gain stage still sets it. The model
+adds the two stages' products in phase. A two-tone transient of the transistor chain at
+tt (make iip3) read -14.8 dBm against -17.6 dBm from the model on the circuits of f8ad09f,
+with the bare gain stage; it was not rerun on the present design.
 
 Curves
 ------
@@ -466,9 +479,11 @@ The model's wake-up settling at each corner, from the release of precharge:
 Layout
 ------
 
-The drawn core (284.3 x 178.5 um) holds the switch on the west, the LNA along the south
-edge and the gain stage above it. Its DRC is clean. The routed sequencer, from the kit's
-stock OpenROAD flow in the .ci/run of f8ad09f, is 104.5 um square.
+The drawn core (317.2 x 215.7 um) holds the switch on the west, the LNA along the south
+edge and the gain stage above it, with its supplies as stacked vss and vdd pairs. The
+decoupling bank (225.4 x 137.2 um) is a cell of its own beside it. The DRC of both is
+clean in the run above. The routed sequencer, from the kit's stock OpenROAD flow in the
+same run, is 104.5 um square.
 
 .. image:: komet_rx_core.png
 

@@ -6,10 +6,11 @@ cases through it at the worst corner. The first landing on transistors was then 
 the five corners and reviewed again, together with the plan for corners, layout and
 model. Every fault that could be shown is listed below with its failing case, its
 severity, the fix taken (or the reason for none) and the run or test that covers it.
-Figures are from the schematic unless they are said to be extracted. Figures over the
-corners and the mismatch samples come from the whole sign-off run named under Results in
-the README (.ci/run on a clean clone, signoff 1.6c, ending SIGNOFF OPEN). Block figures come from `signoff sim` runs of
-the bench named in the row, at the corner named.
+Figures are from the schematic unless they are said to be extracted. Figures said to
+come from the whole run are from the sign-off run named under Results in the README
+(.ci/run on a clean clone of 7110ba3, signoff 1.6c). Block figures come from
+`signoff sim` runs of the bench named in the row, at the corner named, on the circuits
+of their time.
 
 Plan
 ----
@@ -42,7 +43,7 @@ Plan
        precharge count run on the gated clock. sg13g2_lgcp_1 is not used.
      - The sleep bench runs the synthesised sequencer on the kit's cell netlists at
        85 C, with the clock running, and counts no edge of the gated clock in SLEEP.
-       Both supplies draw 1.01 to 2.76 uA, and vddd alone 0.98 to 1.98 uA (fast).
+       Both supplies draw 1.02 to 3.07 uA, and vddd alone 0.98 to 2.03 uA (fast).
        The wake bench applies rx_req 0.1 ns after a rising clock edge.
    * - F3
      - wake at slow_cold. Bases of 3.5 to 5.5 pF need 4 to 6 pC in the precharge
@@ -52,8 +53,11 @@ Plan
        main devices' current density, fed from ib_fast while pchg is high and built
        from repeated instances.
      - The wake bench prints dv_base1_mv and dv_base2_mv, the base voltages minus
-       final 1 ns after pchg falls: -0.38 and -1.27 mV at tt, at most 0.93 and
-       2.94 mV in size at every corner that wakes and in the six tt samples.
+       final 1 ns after pchg falls: -2.25 and +5.26 mV at tt, at most 4.03 and
+       7.99 mV in size at every corner, and up to 9.67 mV on the gain stage's base in
+       the six tt samples. The gain stage's base is released further off than the
+       3 mV of the budget since its degeneration, but it settles inside the wake-up
+       (21.2 ns at worst).
    * - F4
      - wake at slow_cold. A bias gate line of 1.5 to 2 pF in weak inversion slews in
        about 45 ns, and the reference diodes start from zero.
@@ -63,16 +67,16 @@ Plan
        PRECHARGE.
      - The wake bench prints t_ib_lna_ns, the time after the request from which the
        LNA current stays within 2 % of final. In the whole run named in the README,
-       blocks extracted, it reads 21.1 to 22.7 ns at the five corners against a
-       precharge release at 20.1 to 20.2 ns, once the loop was compensated (R6, R8)
+       blocks extracted, it reads 21.8 to 23.3 ns at the five corners against a
+       precharge release at 20.07 to 20.18 ns, once the loop was compensated (R6, R8)
        and the start-up mended (R5).
    * - F5
      - nf at slow_hot. An LNA device of Nx = 7 carries about 24 ohm of series noise,
        and the chain reaches 6.2 dB.
      - high
      - The LNA device is eight instances of Nx = 5.
-     - The lna_block bench gives 2.24 dB for the LNA alone at tt, and the noise bench
-       3.87 dB for the chain at tt.
+     - The lna_block bench gave 2.24 dB for the LNA alone at tt on the first landing,
+       and the noise bench gives 4.21 dB for the chain at tt in the whole run.
    * - F6
      - The worst-corner budget did not add up, and the passive losses were taken at
        290 K.
@@ -95,7 +99,7 @@ Plan
      - A resistor of N R_B in the base lead of each mirror reference, with N the
        mirror ratio, in lna, gain_stage and fastcharge.
      - The sp bench prints i_lna_error_pct against the PTAT target: 3.6 % at tt,
-       but -6.3 % at slow_hot and +14 % at fast_cold, so the 3 % aim is not met over
+       but -6.5 % at slow_hot and +14.5 % at fast_cold, so the 3 % aim is not met over
        corners yet.
    * - F9
      - wake at slow_cold. A 50 ohm precharge switch puts about 60 fC on the base as it
@@ -182,8 +186,8 @@ First landing
        the aim and improved the noise figure (3.87 to 3.75 dB at tt, 4.93 to 4.74 dB at
        slow_hot). 0.8 nH centred it on 10 GHz but left -8 dB at 15 GHz.
      - The sp bench at every corner: -12.7 to -13.0 dB over 8 to 12 GHz on the
-       schematic, and -9.9 dB worst (fast_hot) with the three blocks extracted in the
-       whole run of .ci/run.
+       schematic on the first landing, and -8.16 dB worst (fast_hot) with the three
+       blocks extracted, the supply lead and the 0.645 nH base coil in the whole run.
    * - R2
      - iso at every corner. The transmit state had no operating point, with NaN in
        npn13G2's thermal limiting.
@@ -206,9 +210,9 @@ First landing
      - Wake at slow_cold with Cf multiplied by the LNA's gain (S3).
      - medium
      - See S3.
-     - The wake bench at slow_cold, blocks extracted, in the whole run of .ci/run:
-       the LNA and gain-stage bases are -0.54 mV and +2.01 mV from final 1 ns after
-       release, and S21 enters its 1 dB band 21.1 ns after the request.
+     - The wake bench at slow_cold, blocks extracted, in the whole run:
+       the LNA and gain-stage bases are -0.99 mV and +2.66 mV from final 1 ns after
+       release, and S21 enters its 1 dB band 20.66 ns after the request.
    * - R5
      - wake at slow_cold. After en rose the kick left the gate line short of its
        operating level and the start-up path never conducted, so the bias crawled and
@@ -217,9 +221,10 @@ First landing
      - The start-up pulls the gate line down until a fifth-size copy of the core
        current outruns a weak NMOS sink, so the core's own current ends the kick, and a
        follower lifts the sense node toward its operating level at the same time.
-     - startup at every corner: iref reaches 90 % 0.5 to 5.5 ns after en, and the
-       start-up current after settling is below 0.01 % of iref. wake at slow_cold:
-       21.1 ns.
+     - startup at every corner: the start-up current after settling is at most
+       0.012 % of iref in the whole run (startup_release). wake at slow_cold: 20.66 ns.
+       The start device is now 1.5 um wide, for the heavier gate line of the 4 mA gain
+       stage's mirror (doc/design_notes.rst).
    * - R6
      - Wake tail. After precharge release the LNA current crept up by 7 % at tt and
        16 % at fast_cold, and the final S21 in time was 0.65 dB above the .sp gain at
@@ -230,10 +235,9 @@ First landing
        after release. The 0.65 dB was gain expansion at -30 dBm: the same run at
        -40 dBm read 15.71 dB against 15.67 dB from .sp, so the wake tone is now
        -40 dBm.
-     - wake at every corner. In the whole run of .ci/run, with the blocks extracted,
-       the final S21 in time is within 0.05 dB of the sp bench's at each of the five
-       corners, and t_ib_lna_ns is 21.1 to 22.7 ns against a release at 20.1 to
-       20.2 ns.
+     - wake at every corner. In the whole run, with the blocks extracted, the final
+       S21 in time is within 0.06 dB of the sp bench's at each of the five corners, and
+       t_ib_lna_ns is 21.8 to 23.3 ns against a release at 20.07 to 20.18 ns.
    * - R7
      - sleep_current at ss and 85 C, and the wake operating point in mismatch. The
        bias core has a second stable state with en low: xndrive overpowers the gate
@@ -252,8 +256,9 @@ First landing
      - The zero network is now 2 kohm and 0.5 pF. The loop is closed outside the cell
        (ports sense and drive) so that a bench can break it.
      - The loop bench at every corner, at -40 C and 85 C (own row bias_loop_margin,
-       at least 45 degrees): 59 to 70 degrees, and 52.0 to 62.5 degrees once the
-       gate-line kick was cut to 0.22 pF for the crossings (doc/crossings.rst).
+       at least 45 degrees): 59 to 70 degrees, then 52.0 to 62.5 degrees once the
+       gate-line kick was cut to 0.22 pF for the crossings (doc/crossings.rst), and
+       52.9 to 63.1 degrees in the whole run with the 4 mA gain stage's mirror.
    * - R9
      - Crossing ff, 1.32 V, -40 C with slow passives: the start-up never let go
        (94 % of iref through the start device), because the detector's sink beat a
@@ -311,10 +316,9 @@ Drawn core
        least 10 dB. The top-netlist slip (the emitter coil given the base coil's value)
        stands beside it and is caught by model_agreement.
      - The [[fault]] entries lna_feedback_resistor (fails model_gain) and
-       top_emitter_coil (fails model_agreement). At tt the first reads 9.05 dB of
-       model S21, the second an error of 9.13 dB, with the blocks extracted, from
-       `signoff sim` of the model
-       bench on a patched copy.
+       top_emitter_coil (fails model_agreement). In the whole run the first reads
+       8.81 dB of model S21 at slow_hot and the second an error of 9.96 dB at
+       fast_cold, with the blocks extracted.
    * - T1
      - LVS of trx_switch, gain_stage and komet_rx_core. signoff 1.6c refuses a
        schematic that holds isolbox ("neither a defined subcircuit nor a device of

@@ -28,52 +28,65 @@ rppd load to 5 ohm of rppd emitter degeneration. Every RF bench feeds vdd throug
 
 The table follows the datasheet (doc/datasheet.rst), which gives the macro's pins,
 modes, timing and curves. It is from the whole sign-off run inside .ci/run on a clean
-clone of commit f8ad09f, with signoff 1.6c. .ci/run took 22 min 53 s on 8 cores and
-exited 0. signoff/komet_rx.toml ended SIGNOFF PASS, with its four planted faults caught
-(the emitter-ratio slip in bias_gm, the LNA's Rf drawn at a tenth, the top netlist's
-emitter coil given the base coil's value, and precharge released one cycle early).
-signoff/komet_rx_core.toml and signoff/komet_rx_crossings.toml ended SIGNOFF OPEN, with
-every open item on the pending list. "Extracted" means the switch, LNA and gain stage are
-simulated from their drawn layouts (layout/), with the bias, fast-charge path and coils
-as netlists. "Model" means the Python model built from block runs at the same corner.
-The last two rows are from the drawn core's own configuration.
+clone of commit 7110ba3, with signoff 1.6c and an empty HOME. .ci/run took 32 min 35 s on
+8 cores and exited 0. signoff/komet_rx.toml ended SIGNOFF PASS, with its five planted
+faults caught (the emitter-ratio slip in bias_gm, the LNA's Rf drawn at a tenth, the top
+netlist's emitter coil given the base coil's value, every switch device's stripes doubled
+on Metal3 to Metal5, and precharge released one cycle early). signoff/komet_rx_core.toml
+and signoff/komet_rx_crossings.toml ended SIGNOFF OPEN, with every open item on the
+pending list. "Extracted" means the switch, LNA and gain stage are simulated from their
+drawn layouts (layout/), with the bias, fast-charge path, decoupling bank and coils as
+netlists, and vdd fed through 1 nH and 0.5 ohm. "Model" means the Python model built from
+block runs at the same corner. The last two rows are from the drawn core's own
+configuration.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| S11, worst from 8 to 12 GHz | at most -7 dB | -9.9301 dB | fast_hot | 2.93 dB | extracted |
-| S21 at 10 GHz, switch included | at least 10 dB | 10.915 dB | slow_hot | 0.915 dB | extracted |
-| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 dB | 11.437 dB | tt sample 1 | 1.44 dB | extracted |
-| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0984 | slow_hot | 0.0984 | extracted |
-| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 dB | 5.2343 dB | slow_hot | 0.766 dB | extracted, .noise |
-| Noise figure at 10 GHz, stretch | at most 5 dB | 5.2343 dB | slow_hot | missed by 0.234 dB | extracted, .noise |
-| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 dB | 23.998 dB | slow_hot | 4 dB | extracted |
-| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 ns | 24.856 ns | fast_cold | 15.1 ns | extracted, RTL in d_cosim |
-| Wake-up time over mismatch of the precharge replicas | at most 40 ns | 26.382 ns | tt sample 6 | 13.6 ns | extracted, RTL in d_cosim |
-| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 dB | 12.997 dB | tt | 3 dB | extracted, RTL in d_cosim |
-| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 dB | 10.879 dB | slow_hot | 0.879 dB | extracted, RTL in d_cosim |
-| Active power, both supplies | at most 16 mW | 8.6415 mW | tt | 7.36 mW | extracted, RTL in d_cosim |
-| Power-down supply current at 85 C, both supplies | at most 10 uA | 2.8959 uA | fast_cold temp=85 | 7.1 uA | extracted, synthesised sequencer |
+| S11, worst from 8 to 12 GHz | at most -7 dB | -8.1613 dB | fast_hot | 1.16 dB | extracted |
+| S21 at 10 GHz, switch included | at least 10 dB | 12.281 dB | slow_hot | 2.28 dB | extracted |
+| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 dB | 13.354 dB | tt sample 7 | 3.35 dB | extracted |
+| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0349 | slow_cold | 0.0349 | extracted |
+| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 dB | 5.3662 dB | slow_hot | 0.634 dB | extracted, .noise |
+| Noise figure at 10 GHz, stretch | at most 5 dB | 5.3662 dB | slow_hot | missed by 0.366 dB | extracted, .noise |
+| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 dB | 24.318 dB | slow_hot | 4.32 dB | extracted |
+| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 ns | 20.969 ns | fast_cold | 19.0 ns | extracted, RTL in d_cosim |
+| Wake-up time over mismatch of the precharge replicas | at most 40 ns | 21.21 ns | tt sample 5 | 18.8 ns | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 dB | 14.246 dB | tt | 4.25 dB | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 dB | 12.228 dB | slow_hot | 2.23 dB | extracted, RTL in d_cosim |
+| Active power, both supplies | at most 16 mW | 11.234 mW | tt | 4.77 mW | extracted, RTL in d_cosim |
+| Power-down supply current at 85 C, both supplies | at most 10 uA | 3.0677 uA | fast_cold temp=85 | 6.93 uA | extracted, synthesised sequencer |
 | Constant-gm reference current after a start from zero | at least 5 uA | 77.432 uA | slow_cold temp=-40 | 72.4 uA | schematic (bias_gm) |
-| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 dB | 0.3978 dB | slow_hot | 0.602 dB | model against extracted |
-| IIP3 at 10 GHz from the model, stretch | at least -10 dBm | -20.776 dBm | fast_cold | missed by 10.8 dB | model |
+| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 dB | 0.5124 dB | slow_hot | 0.488 dB | model against extracted |
+| IIP3 at 10 GHz from the model, stretch | at least -10 dBm | -13.771 dBm | fast_cold | missed by 3.77 dB | model |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 | one run | 0 | RTL in Icarus |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | one run | 0 | RTL in Icarus |
 | Sequencer through the OpenROAD flow, routing violations | at most 0 | 0 | one run | 0 | routed sequencer |
 | Sequencer worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.2102 ns | slow_1p08V_125C | 0.21 ns | routed sequencer |
 | Sequencer worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1221 ns | fast_1p32V_m40C | 0.122 ns | routed sequencer |
-| Start-up device current after settling, as a share of iref (own row) | at most 1 % | 0.0080941 % | fast_cold temp=85 | 0.992 % | schematic (bias_gm) |
-| Phase margin of the constant-gm loop, broken between sense and drive (own row) | at least 45 deg | 51.97 deg | fast_cold temp=-40 | 6.97 deg | schematic (bias_gm) |
-| S21 at 10 GHz from the model, built from the block runs (own row) | at least 10 dB | 11.312 dB | slow_hot | 1.31 dB | model |
-| S21 at 10 GHz through the extracted core, switch included | at least 10 dB | 10.957 dB | slow_hot | 0.957 dB | extracted core |
-| Area of the drawn core | no limit | 50734 um2 | bounding box |  | layout |
+| Start-up device current after settling, as a share of iref (own row) | at most 1 % | 0.012256 % | fast_cold temp=85 | 0.988 % | schematic (bias_gm) |
+| Phase margin of the constant-gm loop, broken between sense and drive (own row) | at least 45 deg | 52.91 deg | fast_cold temp=-40 | 7.91 deg | schematic (bias_gm) |
+| S21 at 10 GHz, a decibel above the specification's limit (own row) | at least 11 dB | 12.281 dB | slow_hot | 1.28 dB | extracted |
+| S21 at 10 GHz from the model, built from the block runs (own row) | at least 10 dB | 12.793 dB | slow_hot | 2.79 dB | model |
+| S21 at 10 GHz through the extracted core, switch included | at least 10 dB | 12.309 dB | slow_hot | 2.31 dB | extracted core |
+| Area of the drawn core | no limit | 68416 um2 | bounding box |  | layout |
 
-The core's LVS can't run in signoff 1.6c, which refuses the kit's isolbox in a schematic, so that row and the layout
-fault that LVS would catch stand in signoff/pending with reasons starting "tool:", and the
-pex match of the project's own extraction stands in. The crossings of process, supply,
-temperature and passives are in doc/crossings.rst. Four block budgets there are missed
-and stand as out of reach after three recorded attempts each (doc/attempts/). The two
-stretch rows (noise figure 5.23 dB against 5 dB, IIP3 -20.8 dBm from the model against
--10 dBm) are printed only.
+The decoupling bank beside the core takes another 30922 um2. The capacitance-only
+extraction leaves out the resistance and inductance of the drawn returns. With each
+return's estimate from the drawing put in (make returns, doc/layout.rst), S21 at
+slow_hot reads 11.84 dB against 12.28 dB, so the own row's decibel of margin still holds
+as drawn, but S21 and isolation move by more than the 0.3 dB aimed at, which stands on
+the pending list.
+
+The core's LVS can't run in signoff 1.6c, which refuses the kit's isolbox in a schematic,
+so that item and the dropped-strap layout fault, which LVS would catch, stand in
+signoff/pending with reasons starting "tool:", and the pex match of the project's own
+extraction stands in. The crossings of process, supply, temperature and passives are in
+doc/crossings.rst. Three block budgets there are missed and stand as out of reach after
+three recorded attempts each (doc/attempts/). The two stretch rows (noise figure 5.37 dB
+against 5 dB, IIP3 -13.8 dBm from the model against -10 dBm) are printed only. The
+pending list also holds the S21 window of 12 to 14 dB over the corners (12.28 to
+15.75 dB), the output match (S22 -4.0 to -5.0 dB) and the transmit path sized for the
+power amplifier, which is not built yet.
 
 ## Set-up
 
