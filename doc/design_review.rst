@@ -359,17 +359,19 @@ a run is named.
        core carries it to a vss pad beside out: 0.29 ohm and 9.1 pH in all, against a
        tenth of 1/gm (6.5 ohm) and Re. Every RF path's resistance and inductance is
        estimated from the drawing by layout/returns.py.
-     - doc/layout.rst (the estimator's table), and the returns bench (make returns):
-       S21 moves by 0.30 dB at tt for this path alone. The target of 0.3 dB for all
-       paths together is missed and listed (returns_record).
+     - doc/layout.rst (the estimator's table), and the returns bench (make returns on
+       fa14888): S21 moves by 0.31 dB at tt for this path alone (scratch copies of its
+       decks on a853e8d). The target of 0.3 dB for all paths together is missed and
+       listed (returns_record).
    * - P2
      - isolation at slow_hot, in silicon. rx_shunt2's source reached vss through single
        cuts and 86 um of 0.6 um Metal2, about 24 ohm against the shunt's 2 x 9 ohm.
      - high
      - A plate from Metal2 to TopMetal1, 26.5 um wide, from the shunt's vss spine to the
-       switch's vss pin, and the core's tie across its full height: 0.37 ohm and 24 pH.
-     - returns bench: isolation 26.28 dB at tt, 24.94 dB with every path's R and L
-       (-0.81 dB from this path alone).
+       switch's vss pin, in two strips of 26.5 um, and the core's tie across them:
+       0.35 ohm and 19 pH.
+     - returns bench on fa14888: isolation 26.26 dB at tt, 25.05 dB with every path's
+       R and L (-0.68 dB from this path alone, scratch copies on a853e8d).
    * - P3
      - S11 and mu with a real supply. With 0.3 nH of lead S11 read -5.49 dB at tt, and
        with 1 nH mu fell to 0.32 at 5.6 GHz, since the macro had no decoupling.
@@ -377,8 +379,9 @@ a run is named.
      - A 39 pF bank of cap_cmim damped by 5.9 ohm of rsil, drawn as its own cell
        (supply_decap), and undamped caps beside the loads: 2.2 pF in the LNA and 2 pF in
        the gain stage. Every RF bench feeds vdd through 1 nH and 0.5 ohm.
-     - supply_decap_block: peak supply impedance 7.0 to 8.5 ohm at 0.9 to 1.6 GHz over
-       the corners. Every row of signoff/komet_rx.toml with the lead in place.
+     - supply_decap_block (signoff sim at each corner on f5bef7f): peak supply
+       impedance 7.0 to 8.5 ohm at 0.9 to 1.6 GHz. Every row of signoff/komet_rx.toml
+       with the lead in place, in the whole run: S11 -8.16 dB and mu 1.035 at worst.
    * - P4
      - The transmit state under power: the antenna's diode to vss clips the swing, and
        the loss grows from 3.27 dB at +10 dBm to 6.60 dB at +20 dBm.
@@ -414,8 +417,10 @@ a run is named.
      - The gain stage's gain is a ratio of rppd (load against 5 ohm of degeneration),
        at 4 mA. The choke was retuned to 0.7 nH for the wider cascode's drain. An own
        row, s21_margin, holds S21 at 10 GHz to at least 11 dB at every corner.
-     - s21_margin at every corner. The window of 12 to 14 dB is missed after three
-       recorded attempts (doc/attempts/chain_s21_window_N.txt) and listed (s21_window).
+     - s21_margin at every corner: 12.28 dB at slow_hot in the whole run, and 11.84 dB
+       there with the returns' estimates (make returns). The window of 12 to 14 dB is
+       missed after three recorded attempts (doc/attempts/chain_s21_window_N.txt) and
+       listed (s21_window).
    * - P9
      - The planted layout fault was not caught: with the shunt strap dropped, pex
        refuses the extraction as an error.
@@ -423,9 +428,8 @@ a run is named.
      - A drawing slip that a row catches: every switch device's stripes doubled on
        Metal3 to Metal5, which costs isolation. The dropped strap stays listed with its
        'tool:' reason.
-     - The [[fault]] layout_stacked_stripes (fails spec:isolation): 19.16 dB at
-       slow_cold and 18.47 dB at slow_hot on a patched copy (iso, signoff sim on
-       f9cf3dd).
+     - The [[fault]] layout_stacked_stripes (fails spec:isolation): 18.46 dB at
+       slow_hot in the whole run, and under 20 dB at slow_cold too.
    * - Q1
      - At 10 GHz a return's inductance outweighs its resistance: 104 um of 2 um Metal4
        is j6.4 ohm against 6.5 to 13 ohm of degeneration, and a decap in one corner
@@ -452,7 +456,7 @@ a run is named.
        slow_cold), and the reference and fast-charge replica carry Re scaled by their
        ratios.
      - gain_stage_block prints vce_main: 0.468 V at slow_cold (extracted) and at
-       ss_cold_low (crossings configuration, schematic).
+       ss_cold_low (crossings configuration, schematic), signoff sim on c9e62f6.
    * - Q4
      - The noise figure at slow_hot with a wider transmit arm and a shunt ESD coil:
        5.4 to 6.0 dB.
