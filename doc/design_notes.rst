@@ -284,7 +284,25 @@ keeps 0.45 V of VCE at slow_cold with 4 mA and 17 mV across its emitter resistor
 left 0.447 V at ss_cold_low, gain_stage_block in the crossings configuration). Its
 drain capacitance detuned d2 against the 1 nH choke: the output peaked near 8 GHz, the
 block's S21 fell to 4.1 dB, and the chain's S22 rose from -9 dB to -2.5 to -3.1 dB over
-the corners (sp bench, blocks extracted).
+the corners (sp bench, blocks extracted). The choke is now 0.7 nH, which brings the
+output's resonance back near 10 GHz and lifts S21 at 10 GHz by 1.2 dB at slow_hot
+(11.09 to 12.32 dB, sp on the circuits of f9cf3dd), so that the decibel of margin holds
+with the returns' resistance and inductance. S22 is -4.0 to -5.0 dB in the .ci/run of
+7110ba3. A 200 um cascode gave -8.4 dB at slow_hot on the schematic but left 0.420 V of
+VCE at slow_cold, and a lower load with a larger series capacitor reached only -4.6 dB
+(doc/attempts/output_match_N.txt), so the match stays on the pending list.
+
+Bias mirrors slower behind the larger mirror outputs
+----------------------------------------------------
+
+For the 4 mA gain stage the bias's ib_gain output was doubled to 160 um and the
+fast-charge feed widened from 400 to 520 um, which put about a quarter more capacitance
+on the mirror gate line. The crossings' bias_gm_block then read 5.31 ns at ss_cold_low
+and 5.03 ns at ss_fast_passives against the 5 ns budget, a row that had been met. Kicks
+of 0.15 to 0.5 pF moved it by under 0.15 ns. The start device, which pulls the gate line
+down until the core's own current ends it, was widened from 1 to 1.5 um, and the mirrors
+settle in 4.65 ns at worst over the crossings. The start-up still lets go (0.012 % of iref
+at worst) and the loop keeps 52.9 degrees at fast_cold, -40 C, in the .ci/run of 7110ba3.
 
 Replica split of the fast-charge feed
 -------------------------------------
