@@ -433,6 +433,23 @@ PATHS += [
 ]
 
 
+
+# The antenna port's ground: from the switch's tie in the channel down to the lower west
+# arm and along it to its vss pad beside ant, vss on Metal5 under vdd on TopMetal1. The
+# upper arm's route, 19 um longer in the channel, is in parallel and left out.
+PATHS += [
+    {"name": "core, switch vss to the west vss pad",
+     "against": "the 50 ohm antenna port, a tenth of it", "limit": 5.0,
+     "segments": [
+         {"layers": ["Metal5"], "length": 31.2, "width": 12.0,
+          "beside": {"layers": ["TopMetal1"], "width": 16.6, "offset": -2.3}},
+         {"layers": ["Metal5"], "length": 143.4, "width": 16.0,
+          "beside": {"layers": ["TopMetal1"], "width": 16.0, "offset": 0.0}},
+         {"layers": ["Metal5", "TopMetal1", "TopMetal2"], "length": 0.0, "width": 6.0,
+          "cuts": {"TopVia1": fill("TopVia1", 6.0, 6.0), "TopVia2": fill("TopVia2", 6.0, 6.0)}},
+     ]},
+]
+
 def report(kit, rows, out=sys.stdout):
     print("RF current paths at 10 GHz (estimates from the drawn geometry)", file=out)
     header = f"{'path':<36} {'R ohm':>7} {'L pH':>7} {'|Z| ohm':>8} {'limit':>7}  {'held':<8} against"
