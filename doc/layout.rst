@@ -130,7 +130,7 @@ inductance is counted in an outside coil (the receive arm in the base coil, the 
 emitter route in the emitter coil) the coil is made smaller by it and only the
 resistance is held to the limit.
 
-The table is printed by ``python3 layout/returns.py`` on commit fa14888:
+The table is printed by ``python3 layout/returns.py`` on commit 83a8be2:
 
 ::
 
@@ -151,6 +151,7 @@ The table is printed by ``python3 layout/returns.py`` on commit fa14888:
    core, gain stage vdd join              0.005     0.3     0.02    0.50  |Z|      170 ohm load and the 0.7 nH choke
    core, lna vss join                     0.408     1.4     0.42    0.50  |Z|      68 ohm load
    core, lna vdd join                     0.396     0.7     0.40    0.50  |Z|      68 ohm load
+   core, switch vss to the west vss pad   1.201    19.3     1.71    5.00  |Z|      the 50 ohm antenna port, a tenth of it
 
 The core's short TopMetal2 run from the gain stage's landing to the east vss pad is over
 its own share by inductance, while the gain stage's emitter path as a whole, cell and
