@@ -197,7 +197,8 @@ their reason. Sizes are drawn sizes.
      - gain a ratio of rppd (load against Re), loop gain near 0.8
    * - Cascode and its reference
      - sg13_lv_nmos 400 um / 100 fingers and 40 um / 10 fingers, gate at vdd
-     - 0.468 V of VCE at slow_cold; one 4 um finger for the matched pair
+     - 0.468 V of VCE at slow_cold (gain_stage_block, extracted, on c9e62f6); one
+       4 um finger for the matched pair
    * - Load and choke
      - rppd 170 ohm, 0.7 nH choke outside the core
      - the choke resonates with d2 near 10 GHz, the load damps it
@@ -231,6 +232,7 @@ their reason. Sizes are drawn sizes.
    * - Decoupling bank
      - 6 x cap_cmim 66 x 66 um, 39 pF, with rsil 5.9 ohm
      - damps the supply lead's ring to a peak of 7.0 to 8.5 ohm over the corners
+       (supply_decap_block, extracted, on f5bef7f)
 
 Performance
 -----------

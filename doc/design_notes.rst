@@ -378,3 +378,52 @@ cuts a level at the resistor's head, four by two at each emitter bar and a 3 um 
 riser, about 3.8 ohm by the kit's cut and sheet values against about 11 ohm before. The
 same rc run at tt now reads 4.56 mA against 4.14 mA with capacitance only, so about
 10 % of error is left in silicon, and S21 12.75 dB against 13.06 dB.
+
+Shorts and rule errors while redrawing the returns
+--------------------------------------------------
+
+The core's extraction of the degenerated gain stage first merged ib_gain with vdd and
+vss: the core's Metal4 vdd crossing ran over the new Metal4 emitter plate, and the ibias
+pin sat west of the core's vss crossing. The crossing was moved to a column the cell keeps
+free, and the pin east of it. A 16 um cout shorted d2 to out through the plates' spacing,
+so cout stays 14 um. The kit's rules then caught TopMetal1 within 1.4 um of the gain
+stage's edge (TM1.b), Metal1 notches where the wide joins met the blocks' own Metal1
+(M1.b), cut fills on odd coordinates (V2.a, V3.a, fixed by snapping fill boxes to 10 nm),
+a Via1 clash at the cascode gate, a TopMetal2 sheet wider than 30 um without slits, fills
+of the switch's tie overlapping the LNA's vss stack (Via3 and Via4 spacing), and an LNA
+emitter landing 0.15 um from the load's Metal2 (M2.b). Each was mended in the drawing, and
+`signoff run signoff/komet_rx_core.toml --only drc,pex` passes on the final commit.
+
+Gain stage's return carried by the wrong label
+----------------------------------------------
+
+The core took the gain stage's vss pin by the first vss label it found, which was the
+Metal1 one at the cell's bottom, so the TopMetal2 tie from the emitter landing to the east
+pad was never drawn and the emitter current went back through a 1 um Metal3 riser. Found
+while adding the path to layout/returns.py. Placed.pin now takes the layer, and the core
+carries the landing to the east edge as four TopMetal2 strips.
+
+Probes lost on the extracted gain stage
+---------------------------------------
+
+The gain_stage_block bench probed the main devices' collector current by instance name,
+which the extracted netlist renumbers, so it stopped on the drawn cell. The collector
+and emitter nets (cmain, emitter) are now labelled in the layout and probed as nets, and
+the current is taken from the supply and choke.
+
+Returns record refused by signoff
+---------------------------------
+
+The first record run put each return's R and L into copies of the extracted netlists and
+named them as the cells' extracted netlists. signoff refused them, because an inductor is
+no kit device and a moved terminal no longer matches the schematic. The record is now a
+command bench (benches/returns/run_returns.py) that edits a copy of $SIGNOFF_NETLIST and
+runs the sp, noise and iso decks itself, as the model bench does.
+
+Metal2 spread over the LNA's collector straps
+---------------------------------------------
+
+The first spread of the LNA's emitter landings also widened their Metal2 over the
+collector straps, which cost 0.12 dB of capacitance-only S21 at tt (14.337 to 14.220 dB,
+sp, extracted). Metal2 now stays on the emitter and only Metal3 and Metal4 spread, which
+costs 0.04 dB.

@@ -153,6 +153,11 @@ The table is printed by ``python3 layout/returns.py`` on commit 83a8be2:
    core, lna vdd join                     0.396     0.7     0.40    0.50  |Z|      68 ohm load
    core, switch vss to the west vss pad   1.201    19.3     1.71    5.00  |Z|      the 50 ohm antenna port, a tenth of it
 
+The decoupling bank is a cell beside the core, and its join to the core's pairs is left
+to the level above, so it has no row here. It works against the supply lead's ring near
+1 GHz, where a few hundred picohenries of join are small against its 5.9 ohm of damping,
+while the caps beside each load carry the 10 GHz current (the rows above).
+
 The core's short TopMetal2 run from the gain stage's landing to the east vss pad is over
 its own share by inductance, while the gain stage's emitter path as a whole, cell and
 core, is 0.29 ohm and 9.1 pH, 0.64 ohm at 10 GHz against 1.15 ohm. The LNA's emitter
