@@ -101,30 +101,79 @@ def test_hybrid_pi_recovers_gm_and_base_resistance():
     assert found_y == pytest.approx(y, rel=1e-9)
 
 
+THERMAL = 0.0258
+
+
+def degenerated_stage(loop_gain, i_c=4e-3, emitter_share=None):
+    """An ideal junction on a stiff source, Re = T/gm to ground and 50 ohm in its collector."""
+    omega = 2 * np.pi * np.array([10e9, model.TONE_SPACING, 20e9])
+    circuit = model.Nodal(["source", "base", "emitter", "collector"], omega)
+    junction = model.Junction("base", "emitter", "collector", i_c, 1e12, emitter_share)
+    gm = i_c / THERMAL
+    circuit.admittance("source", None, 1e3)
+    circuit.admittance("source", "base", 1e3)
+    circuit.junction(junction, gm)
+    circuit.admittance("emitter", None, gm / loop_gain if loop_gain else 1e9)
+    circuit.admittance("collector", None, 1 / 50.0)
+    drive = circuit.injection(None, "source") * 1e3
+    return circuit, junction, drive
+
+
+@pytest.mark.parametrize("loop_gain", [1.0, 3.0])
+def test_intercept_of_a_degenerated_junction(loop_gain):
+    # A^2 = 8 VT^2 (1 + T)^4 / |1 - 2T| with the second-order products fed back
+    circuit, junction, drive = degenerated_stage(loop_gain)
+    emf = model.intercept_emf(*model.third_order(circuit, [junction], drive, "collector", THERMAL))
+    expected = math.sqrt(8 * THERMAL**2 * (1 + loop_gain) ** 4 / abs(1 - 2 * loop_gain))
+    assert emf == pytest.approx(expected, rel=1e-3)
+
+    # the reduced form 8 VT^2 (1 + T)^3 is 3 dB low at T = 1 and 1 dB high at T = 3
+    reduced = 10 * math.log10(8 * THERMAL**2 * (1 + loop_gain) ** 3)
+    assert 20 * math.log10(emf) - reduced == pytest.approx({1.0: 3.01, 3.0: -0.97}[loop_gain], abs=0.01)
+
+
 def test_intercept_of_a_bare_junction():
-    # source EMF driving the junction directly: the swing at the intercept is 2 sqrt(2) VT
-    thermal = 0.0258
-    omega = np.array([2 * np.pi * 10e9])
-    circuit = model.Nodal(["base", "collector"], omega)
-    circuit.transconductance("collector", None, "base", None, 0.1)
-    emf = model.intercept_emf(
-        circuit, "base", "collector", ("base", None), circuit.injection("collector", None),
-        np.array([1.0]), np.array([1e-9]), np.array([50.0]), 0.1, 0.1, thermal,
-    )
-    assert emf[0] == pytest.approx(2 * math.sqrt(2) * thermal, rel=1e-6)
-
-    # series feedback that halves gm lowers the swing by 2 and the products by 2 again
-    degenerated = model.intercept_emf(
-        model_circuit(omega, 0.05), "base", "collector", ("base", None), circuit.injection("collector", None),
-        np.array([1.0]), np.array([1e-9]), np.array([50.0]), 0.05, 0.1, thermal,
-    )
-    assert degenerated[0] == pytest.approx(2 * math.sqrt(2) * thermal * 2 ** 1.5, rel=1e-6)
+    # the swing at the intercept is 2 sqrt(2) VT, whatever the current
+    for i_c in (1e-3, 4e-3):
+        circuit, junction, drive = degenerated_stage(0.0, i_c)
+        emf = model.intercept_emf(*model.third_order(circuit, [junction], drive, "collector", THERMAL))
+        assert emf == pytest.approx(2 * math.sqrt(2) * THERMAL, rel=1e-3)
 
 
-def model_circuit(omega, gm):
-    circuit = model.Nodal(["base", "collector"], omega)
-    circuit.transconductance("collector", None, "base", None, gm)
-    return circuit
+def test_products_of_two_stages_add_with_their_phases():
+    # A bare junction's product is expansive, in phase with its tone, and a junction with
+    # T above 1/2 is compressive. Behind a bare first stage, a second one at T = 1 takes
+    # from the first's product and one at T = 1/4 adds to it. The stages are coupled at the
+    # tones only, so no second-order product crosses between them.
+    omega = 2 * np.pi * np.array([10e9, model.TONE_SPACING, 20e9])
+    i_c, load = 1e-3, 50.0
+    gm = i_c / THERMAL
+
+    def products(loop_gain):
+        circuit = model.Nodal(["source", "first", "middle", "second", "emitter", "out"], omega)
+        first = model.Junction("first", None, "middle", i_c, 1e12)
+        second = model.Junction("second", "emitter", "out", i_c, 1e12)
+        circuit.admittance("source", None, 1e3)
+        circuit.admittance("source", "first", 1e3)
+        circuit.junction(first, gm)
+        circuit.admittance("middle", None, 1 / load)
+        circuit.admittance("second", None, 1.0)
+        circuit.transconductance("second", None, "middle", None, np.array([0.01, 0, 0]))
+        circuit.junction(second, gm)
+        circuit.admittance("emitter", None, gm / loop_gain)
+        circuit.admittance("out", None, 1 / load)
+        drive = circuit.injection(None, "source") * 1e3
+        _, both = model.third_order(circuit, [first, second], drive, "out", THERMAL)
+        alone = [model.third_order(circuit, [junction], drive, "out", THERMAL)[1] for junction in (first, second)]
+        return both, alone
+
+    for loop_gain, share in ((0.25, 1.0), (1.0, None)):
+        both, (first, second) = products(loop_gain)
+        assert both == pytest.approx(first + second, rel=1e-9)
+        if share:
+            assert abs(both) == pytest.approx(abs(first) + abs(second), rel=1e-6)
+        else:
+            assert abs(both) == pytest.approx(abs(abs(first) - abs(second)), rel=1e-6)
 
 
 def test_precharge_count_and_release_time(tmp_path):
@@ -142,14 +191,35 @@ def measured_case():
 
 def test_parameters_from_recorded_block_runs():
     parameters = model.Parameters.from_runs(measured_case())
-    assert parameters.lna.r_f == pytest.approx(638, rel=0.02)
-    assert parameters.lna.c_in.c == pytest.approx(1.12e-12, rel=0.05)
+    assert parameters.lna.r_f == pytest.approx(637, rel=0.02)
+    assert parameters.lna.c_in.c == pytest.approx(1.02e-12, rel=0.05)
     assert parameters.switch.r_on == pytest.approx(4.78, rel=0.02)
-    assert parameters.base_coil.l == pytest.approx(0.7e-9, rel=1e-3)
+    assert parameters.base_coil.l == pytest.approx(0.645e-9, rel=1e-3)
     assert 100 < parameters.lna.gm / parameters.lna.g_pi < 5000
     assert model.release_time(parameters) == pytest.approx(20e-9)
     s21 = 20 * np.log10(abs(model.chain(parameters, 10e9).s[0, 1, 0]))
-    assert s21 == pytest.approx(13.31, abs=0.05)
+    assert s21 == pytest.approx(14.68, abs=0.05)
+
+    # the drawn 5 ohm degeneration and the devices' own ohm or so
+    assert parameters.gain.r_e == pytest.approx(6.4, abs=0.4)
+    assert parameters.gain.feed.g > 0 and parameters.gain.feed.c > 0
+
+
+def test_chain_as_one_circuit_matches_the_cascade():
+    parameters = model.Parameters.from_runs(measured_case())
+    frequencies = np.array([8e9, 10e9, 12e9])
+    circuit = model.chain_nodal(parameters, 2 * np.pi * frequencies)
+    voltages = circuit.solve(np.broadcast_to(circuit.injection(None, "ant") / model.Z0, (3, len(circuit.index))))
+    s21 = 2 * voltages[:, circuit.index["out"]]
+    assert s21 == pytest.approx(model.chain(parameters, frequencies).s[:, 1, 0], rel=1e-6)
+
+
+def test_intercepts_of_the_recorded_chain():
+    # the gain stage sets the intercept, the lna's products are far below it
+    total, lna, gain = model.iip3_dbm(model.Parameters.from_runs(measured_case()))
+    assert gain == pytest.approx(-8.34, abs=0.05)
+    assert lna > gain + 10
+    assert total < gain
 
 
 def test_missing_or_garbled_block_runs_fail():
@@ -165,6 +235,16 @@ def test_missing_or_garbled_block_runs_fail():
 
     measured = measured_case()
     measured["frequencies"] = [10e6, 10e9]
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_runs(measured)
+
+    measured = measured_case()
+    measured["gain_emitter"] = measured["gain_emitter"][:2]
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_runs(measured)
+
+    measured = measured_case()
+    measured["gain_emitter"][0] = [1.2, 0.0]
     with pytest.raises(model.ModelError):
         model.Parameters.from_runs(measured)
 
@@ -194,3 +274,33 @@ def test_bench_without_signoff_settings_fails(monkeypatch, tmp_path, capsys):
         monkeypatch.delenv(name, raising=False)
     assert run_model.main(["--out", str(tmp_path)]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_junction_coefficients_below_the_knee():
+    # i = Ik (sqrt(1 + 4u/Ik) - 1)/2 with u = Is exp(v/(n VT)), differentiated numerically
+    knee, ideality, i_c = 11.25e-3, 1.018, 1e-3
+    junction = model.Junction("base", None, "collector", i_c, 1e12, ideality=ideality, knee=knee)
+    u = i_c * (1 + i_c / knee)
+    v = np.linspace(-3e-3, 3e-3, 61)
+    current = knee / 2 * (np.sqrt(1 + 4 * u * np.exp(v / (ideality * THERMAL)) / knee) - 1)
+    fitted = np.polyfit(v, current, 6)[::-1][1:4]
+    assert junction.coefficients(THERMAL) == pytest.approx(fitted, rel=1e-5)
+
+    # far below the knee it is the plain exponential, and the knee takes most from g3
+    plain = model.Junction("base", None, "collector", i_c, 1e12).coefficients(THERMAL)
+    assert plain == pytest.approx((i_c / THERMAL, i_c / (2 * THERMAL**2), i_c / (6 * THERMAL**3)), rel=1e-12)
+    g1, g2, g3 = junction.coefficients(THERMAL)
+    assert (g3 / g1) / (plain[2] / plain[0]) < 0.7 < (g2 / g1) / (plain[1] / plain[0])
+
+
+def test_hbt_card_is_read_strictly(tmp_path):
+    card = tmp_path / "hbt.lib"
+    lines = [".model npn13G2_NX_vbic npn", "+ nf = 1.018", "+ ikf = '0.009*(Nx*0.25)'", "+ nr = 1.01", ".model other npn", "+ nf = 2"]
+    card.write_text("\n".join(lines) + "\n")
+    assert run_model.hbt_card(card) == pytest.approx({"ideality": 1.018, "knee_per_unit": 0.00225})
+    card.write_text("\n".join(line for line in lines if "ikf" not in line) + "\n")
+    with pytest.raises(run_model.RunError):
+        run_model.hbt_card(card)
+    card.write_text("\n".join(lines[2:]) + "\n")
+    with pytest.raises(run_model.RunError):
+        run_model.hbt_card(card)

@@ -126,13 +126,22 @@ def port_sources(ports):
     return lines
 
 
-def admittance_control(ports):
+def admittance_control(ports, probes=()):
+    """Port admittances at each frequency, and inner node voltages (name, driven port, node) on the way."""
     lines = []
     for index, frequency in enumerate(FREQUENCIES):
         for driven in ports:
             for port in ports:
                 lines.append(f"alter @vp_{port}[acmag] = {1 if port == driven else 0}")
             lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+            for name, port, node in probes:
+                if port == driven:
+                    lines += [
+                        f"let v_{name}_{index}_re = real(v({node}))",
+                        f"let v_{name}_{index}_im = imag(v({node}))",
+                        f'echo "result v_{name}_{index}_re $&v_{name}_{index}_re"',
+                        f'echo "result v_{name}_{index}_im $&v_{name}_{index}_im"',
+                    ]
             for port in ports:
                 name = f"y_{port}_{driven}_{index}"
                 lines += [
@@ -152,6 +161,10 @@ def admittance_names(ports):
         for port in ports
         for part in ("re", "im")
     ]
+
+
+def probe_names(probes):
+    return [f"v_{name}_{index}_{part}" for name, _, _ in probes for index in range(len(FREQUENCIES)) for part in ("re", "im")]
 
 
 def admittance(results, ports, index):
@@ -180,6 +193,9 @@ def impedance_control(coils):
 
 LNA_PORTS = ("b1", "base", "e1", "o1")
 GAIN_PORTS = ("i2", "b2", "d2", "out")
+
+# the gain stage's emitter, driven from b2, gives the loop gain of its degeneration
+GAIN_PROBES = (("emitter", "b2", "xgain.emitter"),)
 SWITCH_PORTS = ("ant", "rx", "pad")
 COILS = ("base", "emitter", "choke")
 
@@ -205,9 +221,9 @@ def block_runs(runner):
                 DECKS / "gain.sp",
                 {"i_gain": bias["i_gain"], "v_o1": lna["v_o1"]},
                 GAIN_PORTS,
-                admittance_control(GAIN_PORTS),
+                admittance_control(GAIN_PORTS, GAIN_PROBES),
             ),
-            ["ic", "v_b2", "v_d2", "v_ibias"] + admittance_names(GAIN_PORTS),
+            ["ic", "v_b2", "v_d2", "v_ibias"] + admittance_names(GAIN_PORTS) + probe_names(GAIN_PROBES),
         )
         references = {"v_ib_lna": lna["v_ibias"], "v_ib_gain": gain["v_ibias"]}
 
@@ -232,7 +248,9 @@ def block_runs(runner):
         for coil in COILS
     }
     measured["coils"] = {coil: [[value.real, value.imag] for value in values] for coil, values in measured["coils"].items()}
+    measured["gain_emitter"] = [[gain[f"v_emitter_{index}_re"], gain[f"v_emitter_{index}_im"]] for index in range(len(FREQUENCIES))]
     measured["emitter_units"] = emitter_units(runner.netlist)
+    measured["hbt"] = hbt_card(Path(setting("PDK_ROOT")) / HBT_CARD)
     return measured
 
 
@@ -261,6 +279,23 @@ def emitter_units(netlist):
         if not units.get(cell, {}).get(base):
             raise RunError(f"no npn13G2 on the net {base} of {cell} in {netlist}")
     return {"lna": units["lna"]["base"], "gain_stage": units["gain_stage"]["b2"]}
+
+
+HBT_CARD = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
+
+
+def hbt_card(path):
+    """Collector ideality and high-injection knee per unit of nx of the kit's npn13G2 card."""
+    text = Path(path).read_text(encoding="latin-1")
+    start = text.lower().find(".model npn13g2_nx_vbic")
+    if start < 0:
+        raise RunError(f"no npn13G2_NX_vbic card in {path}")
+    card = text[start:text.lower().find(".model", start + 1)]
+    ideality = re.search(r"^\+\s*nf\s*=\s*([0-9.eE+-]+)\s*$", card, re.MULTILINE)
+    knee = re.search(r"^\+\s*ikf\s*=\s*'([0-9.eE+-]+)\*\(Nx\*([0-9.eE+-]+)\)'\s*$", card, re.MULTILINE)
+    if not ideality or not knee:
+        raise RunError(f"can't read nf and ikf of npn13G2_NX_vbic in {path}")
+    return {"ideality": float(ideality[1]), "knee_per_unit": float(knee[1]) * float(knee[2])}
 
 
 def chain_runs(runner):
