@@ -511,12 +511,22 @@ from the base-emitter admittance and the transadmittance at 10 GHz, and g_pi fro
 10 MHz run. The same bench simulates the transistor chain's S-parameters and noise at
 that corner and prints the difference (row model_agreement).
 
-The third-order intercept is taken from the exponential junction of each stage: a tone
-pair of amplitude v at the junction makes third-order collector currents of
-gm v^3 / (8 VT^2). The junction swing and the product's path to the output are solved in
-the stages' equivalent circuits with their source and load, so the feedback of Rf, Cf
-and the emitter coil is included. The two stages' products are added in phase. Products
-of second-order terms fed back through the loop are left out.
+The third-order intercept is solved on the whole chain as one nodal circuit, from the
+antenna's 50 ohm to the 50 ohm load, with each stage's junction drawn out: the LNA's
+device with its own emitter resistance (from its gm against Ic/nVT), and the gain
+stage's junction over its degeneration, whose resistance comes from the emitter's swing
+in the 10 MHz block run, with the cascode passing a share of the collector current to
+the choke. The collector current i = Ik (sqrt(1 + 4u/Ik) - 1)/2, u = Is exp(v/nVT),
+carries the kit's ideality n and high-injection knee Ik, and is expanded to third order
+(g1, g2, g3). The circuit is solved at the tones, at their 10 MHz difference and at their
+sum. A tone v at each junction makes second-order currents g2 |v|^2 and g2 v^2/2, whose
+swings v_d and v_s at every junction feed the product (3/4) g3 v^2 v* + g2 (v v_d* +
+v* v_s), and all junctions' products are solved to the output together, so they add
+with their phases and with the products that cross between the stages. At the tones'
+difference each node's shunt is the block's own admittance at 10 MHz. For an ideal
+degenerated junction this gives the intercept amplitude A^2 = 8VT^2(1+T)^4/|1-2T|
+(tests/test_model.py). The model prints the chain's intercept and those of the LNA and
+the gain stage alone, each referred to the antenna, and the worse of the two products.
 
 The wake-up model adds the release time of the sequencer (the worst phase of the
 request, five clock periods) to the settling of S21 while each base decays from its

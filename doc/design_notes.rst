@@ -215,6 +215,32 @@ from -45 to -30 dBm a tone. No change was made. The gain stage has no feedback, 
 intercept is that of its junction, and buying linearity would cost the gain and noise
 figure rows that the design is sized for. The stretch row gates nothing.
 
+Intercept model against the two-tone transient
+----------------------------------------------
+
+On the circuits of 753e028 the model, which added the two stages' products in phase and
+took the reduced form 8VT^2(1+T)^3 for the gain stage, read -11.0, -12.5, -8.7, -13.8 and
+-9.9 dBm at tt, slow_cold, slow_hot, fast_cold and fast_hot. The two-tone transient of the
+transistor chain at -40 dBm a tone (make iip3, blocks extracted, supply lead in place) read
+-10.3, -11.9, -9.0, -12.6 and -9.4 dBm, the 9.99 GHz product the worse side by 0.3 to
+1.8 dB. The model now solves the whole chain as one circuit at the tones, their difference
+and their sum, with every junction's second-order products fed back, so the stages' products
+meet at the output with their phases. Its first form took every shunt as G + jwC from
+10 GHz, which put the gain stage's base feed near 0.4 kohm at 10 MHz instead of the 2 kohm
+rppd, and it read 0.4 to 2.0 dB high. Each node's shunt at the tones' difference now comes
+from the 10 MHz block run, and the model reads -11.2, -13.6, -9.4, -13.3 and -9.4 dBm, 0.0
+to 1.6 dB under the transient. The kit's collector ideality and high-injection knee moved
+it by less than 0.1 dB.
+
+The model then showed where the products come from. At tt the gain stage alone, referred to
+the antenna, reads -8.3 dBm and the LNA alone +2.4 dBm, but the chain reads -11.2 dBm,
+because the LNA's and the gain stage's own second-order currents at 10 MHz set up a swing
+at the gain stage's base through its 2 kohm feed, which the gain stage mixes with the tones.
+With its feed at 0.7 kohm the same transient at tt read -9.4 dBm against -10.5 dBm with the
+gain stage from the schematic, and -11.0 against -12.0 dBm at slow_cold, with S21 0.15 dB
+lower; 0.4 kohm read -9.0 dBm at tt. An ideal 20 GHz trap at the LNA's collector moved the
+transient by +0.9 dB and the model by +0.7 dB, with 1.4 dB less S21 in both.
+
 Receive start inside TRANSMIT
 -----------------------------
 
