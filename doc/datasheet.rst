@@ -162,16 +162,20 @@ their reason. Sizes are drawn sizes.
      - Reason
    * - Main device
      - 8 x npn13G2 Nx=5, 4 mA
-     - base resistance near 11 ohm for the noise figure
+     - base resistance near 4 ohm for the noise figure (3.9 ohm from the model bench
+       at tt)
    * - Load RL
      - rppd 12 x 2.85 um, 68 ohm
      - at most 0.35 V of drop at 85 C
    * - Feedback Rf, Cf
-     - rppd 660 ohm, cap_cmim 0.3 pF
-     - with gm, the 50 ohm match over 8 to 12 GHz
+     - rppd 2 x 9 um, 1.2 kohm, cap_cmim 4 x 4 um, 25 fF
+     - with gm and the emitter coil, the 50 ohm match over 8 to 12 GHz. Cf only blocks
+       DC, so its Miller copy leaves room for a larger R_B
    * - Input Cin
-     - cap_cmim 26 x 26 um, 1 pF
-     - DC block of the base, part of the match with the 0.645 nH base coil
+     - cap_cmim 32 x 32 um, 1.55 pF
+     - DC block of the base and part of the match with the 0.645 nH base coil. It is
+       large so that the coil's reactance goes to the noise match, and the precharge of a
+       wake from transmit bounds it
    * - Emitter coil (outside the core)
      - 67.5 pH, Q of 10
      - with the drawn route's 12.5 pH, the 80 pH of the match
@@ -179,8 +183,12 @@ their reason. Sizes are drawn sizes.
      - cap_cmim 2.2 pF in two pieces
      - closes the load's 10 GHz current beside it
    * - Mirror, base feed
-     - ratio 10, R_B 2 kohm
-     - N R_B in the reference base lead cancels the base current's drop
+     - ratio 10, R_B 1.5 kohm
+     - N R_B in the reference base lead cancels the base current's drop. R_B is as
+       large as the 5 ns base time constant allows, for its noise current into the base
+   * - Dummy gate drive
+     - sg13_lv_nmos 4 um
+     - its channel noise reaches the base through the precharge dummy's gate
 
 .. list-table:: gain_stage
    :header-rows: 1

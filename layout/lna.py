@@ -9,17 +9,17 @@ from trx_switch import stack  # noqa: E402
 
 # device sizes in um, as in circuits/lna.sp
 UNIT_NX = 5
-CIN = 26
-CF = 14
+CIN = (32, 32)
+CF = 4
 RL = (12, 2.85)
-RF = (2, 4.8)
-RB = (1, 2.05)
-RBR = (1, 22.8)
+RF = (2, 9)
+RB = (1, 5.53)
+RBR = (1, 57.77)
 RE = (4, 1.14)
 SWITCH = (20, 10)
 DUMMY = (10, 5)
 DRIVER_P = (4, 2)
-DRIVER_N = (2, 1)
+DRIVER_N = (2, 4)
 DECAP = ((66.8, 18.8), (9.6, 18.8))
 
 # npn13G2 outline (pSD) around its first emitter, and the emitter pitch
@@ -274,7 +274,7 @@ def draw():
     rect(cell, "Metal1", base_x - 0.48, contact, ibias_x + 0.35, contact + 0.3)
     via(cell, ibias_x, contact + 0.15, "Metal1", "Metal3", 2, 1)
 
-    long_y = 12.5
+    long_y = contact + 1.5
     long_x = reference_base_x + 0.9
     place(cell, device("rppd", w=um(RBR[0]), l=um(RBR[1])), long_x, long_y, rotation=1.5707963267948966)
     rect(cell, "Metal3", reference_base_x - 0.5, row_a - 1.9, reference_base_x + 0.5, long_y + 0.9)
@@ -283,8 +283,9 @@ def draw():
     far_x = long_x - RBR[1] - 0.28
     via(cell, far_x, long_y + 0.5, "Metal1", "Metal3", 1, 2)
     rect(cell, "Metal3", ibias_x - 0.5, row_b - 2.8, ibias_x + 0.5, top)
-    rect(cell, "Metal3", far_x - 0.5, 15.0, ibias_x + 0.5, 16.0)
-    rect(cell, "Metal3", far_x - 0.5, long_y + 0.1, far_x + 0.5, 16.0)
+    ibias_bar = long_y + 2.5
+    rect(cell, "Metal3", far_x - 0.5, ibias_bar, ibias_x + 0.5, ibias_bar + 1.0)
+    rect(cell, "Metal3", far_x - 0.5, long_y + 0.1, far_x + 0.5, ibias_bar + 1.0)
 
     ptap(cell, 0.5, 6.0, reference[1][0]["span"][1] + 1.0, 1.0)
     rect(cell, "Metal1", reference_emitter_x - 3.0, 6.5, reference_emitter_x - 2.4, 11.0)
@@ -317,7 +318,9 @@ def draw():
     rect(cell, "Metal3", riser_x - 1.0, row_b - 4.9, riser_x + 1.0, 16.5)
     cf_x = riser_x + 4.0
     cf_y = base_y - CF / 2
-    right = cf_x + CF + 1.5
+    # the east edge stays where it was with a 14 um cf, because the core stacks the gain stage
+    # on it and runs ib_lna up past the gain stage's west end
+    right = cf_x + 15.5
     place(cell, device("cmim", w=um(CF), l=um(CF)), cf_x, cf_y)
     rect(cell, "Metal5", riser_x + 2.0, base_y - 0.95, cf_x, base_y + 0.95)
     via(cell, riser_x + 2.8, base_y, "Metal2", "Metal5", 2, 2)
@@ -340,13 +343,14 @@ def draw():
     rect(cell, "Metal2", block_x - 3.0, base_y - 0.5, right, base_y + 0.5)
 
     # cin with b1 on the left edge
-    cin_x = block_x - 3.0 - CIN - 0.6
-    cin_y = base_y - CIN / 2
+    # cin sits just above the bottom tie row, clear of its vss
+    cin_x = block_x - 3.0 - CIN[0] - 0.6
+    cin_y = bottom + 2.0
     left = cin_x - 6.0
-    place(cell, device("cmim", w=um(CIN), l=um(CIN)), cin_x, cin_y)
-    rect(cell, "Metal5", cin_x + CIN, base_y - 0.95, block_x - 1.0, base_y + 0.95)
+    place(cell, device("cmim", w=um(CIN[0]), l=um(CIN[1])), cin_x, cin_y)
+    rect(cell, "Metal5", cin_x + CIN[0], base_y - 0.95, block_x - 1.0, base_y + 0.95)
     # the base current comes down from cin's plate here, so the stack gets many cuts
-    stack(cell, "Metal2", "Metal5", cin_x + CIN + 0.7, base_y - 0.95, block_x - 0.1, base_y + 0.95)
+    stack(cell, "Metal2", "Metal5", cin_x + CIN[0] + 0.7, base_y - 0.95, block_x - 0.1, base_y + 0.95)
     rect(cell, "TopMetal1", left + 1.0, base_y - 4.0, cin_x + 2.0, base_y + 4.0)
     via(cell, left + 3.0, base_y, "TopMetal1", "TopMetal2", 1, 1, vt2_columns=2, vt2_rows=4)
     rect(cell, "TopMetal2", left, base_y - 3.0, left + 4.5, base_y + 3.0)
