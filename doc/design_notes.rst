@@ -427,3 +427,71 @@ The first spread of the LNA's emitter landings also widened their Metal2 over th
 collector straps, which cost 0.12 dB of capacitance-only S21 at tt (14.337 to 14.220 dB,
 sp, extracted). Metal2 now stays on the emitter and only Metal3 and Metal4 spread, which
 costs 0.04 dB.
+
+Noise figure at slow_hot
+------------------------
+
+The chain's noise figure at 10 GHz was 5.37 dB at slow_hot against the 5 dB stretch row
+(noise bench, blocks extracted, on the circuits of 753e028). Of the noise added past the
+source, the LNA gave 47.7 %: its eight main devices 31.5 %, the load 5.7 %, Rf 5.4 %
+and R_B 3.3 %. The gain stage gave 24.9 %, the switch 15.3 % and the base coil 9.1 %.
+Rf and R_B each put their noise current straight into the base, and a 1 pF Cin took about
+14 ohm of the base coil's reactance, which left the source that the base sees short of
+the device's noise match.
+
+Rf was raised to 1.2 kohm and R_B to 1.5 kohm (N R_B to 15 kohm), and Cin to 1.55 pF.
+R_B is limited by the base time constant after release (the crossings row of 5 ns), in
+which Cf counts about 13 times. Cf was cut from 0.3 pF to 25 fF, since it only blocks DC,
+and that made room for R_B. The dummy's gate drive was widened from 1 to 4 um, because
+its channel noise reached the base through the dummy's gate (0.6 % of the excess). The
+chain then reads 4.86 dB at slow_hot, 3.88 dB at fast_hot and 3.68 dB at tt, with the
+LNA's share at 41.5 % (noise bench, extracted, on d349c03). The LNA's intercept from the
+model rose by 0.22 to 0.30 dB at every corner, and the base time constant reads 4.64 ns at
+ff_slow_passives (lna_block, schematic).
+
+The 4.7 dB that leaves room for the transmit arm and the antenna's ESD scheme was not
+reached in three recorded attempts (doc/attempts/nf_stretch_1 to 3). The load is held by
+its 0.35 V drop at 85 C and the current by the mirror ratio against the bias block's
+fixed ib_lna. Less feedback and less emitter inductance cost the LNA's intercept. The
+switch and the gain stage were left as they are.
+
+Wake from transmit behind a larger Cin
+--------------------------------------
+
+The first cut of the change above had a 2.4 pF Cin with R_B at 1.1 kohm, which read
+4.83 dB at slow_hot. The wake_from_transmit bench at slow_cold then took 37.6 ns against
+29.6 ns, with the LNA base 30.9 mV from final 1 ns after release. The base holds about
+2 pC at that size, which the fast-charge path does not deliver in the two clock cycles of
+that precharge. Cin was brought to 1.55 pF and R_B raised to 1.5 kohm within the same base
+time constant, and that wake takes 31.2 ns (extracted, on d349c03).
+
+Core short after the smaller Cf
+-------------------------------
+
+The core's extraction merged ib_lna, ib_gain and vss once Cf was cut to 4 x 4 um. The
+LNA's east edge followed the smaller Cf, so the gain stage, which the core stacks on that
+edge, moved 10 um west, over the Metal3 column that carries ib_lna up from the LNA. The
+LNA's east edge now stays where a 14 um Cf put it.
+
+Planted LNA fault hidden by the small Cf
+---------------------------------------
+
+With Cf at 25 fF, the planted slip of Rf drawn at a tenth no longer failed model_gain. Cf's
+reactance (about 640 ohm at 10 GHz) then sets most of the feedback branch, so the model's
+S21 at slow_hot fell only from 12.92 to 11.93 dB, and at slow_cold the model bench stopped
+on a feedback branch with no positive time constant. The planted slip is now the mirror
+reference drawn and netlisted with the main devices' Nx=5 units, which takes the mirror
+ratio from 10 to 2. The model then reads 8.14 dB at slow_hot and 9.18 dB at fast_cold
+(model bench on a patched copy, blocks extracted).
+
+Junction area that the extraction gives the base
+------------------------------------------------
+
+signoff's Magic extraction of the LNA gives the precharge dummy's first finger a source
+area of 53.26 um2 and a perimeter of 289 um, a junction to vdd on the base. These are the
+areas of the base net's Metal1 (the node's metal1 resistance class in the extraction file),
+which the extraction hands to a device whose source and drain are one net. The real
+diffusion is well under 1 um2 a finger. On a copy of the noise run at slow_hot with that
+finger's areas set to the drawn ones, the chain reads 4.76 dB against 4.86 dB (on
+d349c03), and 5.25 dB against 5.37 dB on 753e028. The extracted figures carry this load,
+and the drawing is not changed to avoid it.
