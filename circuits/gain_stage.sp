@@ -16,15 +16,17 @@ xcin i2 b2 cap_cmim w=24u l=24u
 * reference stack, one tenth of the main pair, with ten times its emitter resistance
 * The reference base resistor is 0.7 kohm above ten times r_b. The main pair's base
 * current also comes out of ibias, and the extra drop makes up for it to first order at any beta.
-xrbref ibias rbase vss rppd w=0.5u l=39.8u b=0
+xrbref ibias rbase vss rppd w=0.5u l=10.8u b=0 ; 5.7 kohm
 xnref ibias vdd cref cref sg13_lv_nmos w=40u l=0.13u ng=10 ; one tenth of the cascode, same fingers
 xqref1 cref rbase eref vss npn13G2 Nx=1
 xqref2 cref rbase eref vss npn13G2 Nx=1
 xreref eref vss vss rppd w=4u l=0.5u b=0 ; one unit of the emitter resistor
 xisoref cref vdd vss isolbox w=9.2u l=8.9u
 
-* base feed, r_b of 2 kohm
-xrb ibias b2 vss rppd w=0.5u l=3.6u b=0
+* base feed, r_b of 0.5 kohm
+* The tones' second-order currents at their difference frequency swing the base through
+* this feed, and the junction mixes that swing back onto the tones, so it is kept low.
+xrb ibias b2 vss rppd w=0.5u l=0.7u b=0
 
 * main pair, 200 uA per unit of nx
 xq1 cmain b2 emitter vss npn13G2 Nx=5
