@@ -58,6 +58,7 @@ def test_known_cubic(tmp_path, capsys, sign):
     assert found["gain_db"] == pytest.approx(20 * math.log10(2 * a1), abs=0.2)
     assert found["pout_im3_low_dbm"] == pytest.approx(found["pout_im3_high_dbm"], abs=0.01)
     assert found["pout_fund_dbm"] - found["pout_im3_low_dbm"] == pytest.approx(50.0, abs=0.4)
+    assert found["oip3_dbm"] == pytest.approx(-10.0 + 20 * math.log10(2 * a1), abs=0.2)
 
 
 def test_lower_tone_level_moves_im3_three_times(tmp_path, capsys):
@@ -95,6 +96,9 @@ def test_worse_side_sets_the_intercept(tmp_path, capsys, low_dbc, high_dbc):
     assert found["gain_db"] == pytest.approx(found["pout_fund_dbm"] + 30.0, abs=0.001)
     assert found["pout_im3_low_dbm"] == pytest.approx(-17.0 + low_dbc, abs=0.01)
     assert found["pout_im3_high_dbm"] == pytest.approx(-16.0 + high_dbc, abs=0.01)
+    assert found["oip3_low_dbm"] == pytest.approx(-17.0 - low_dbc / 2, abs=0.01)
+    assert found["oip3_high_dbm"] == pytest.approx(-16.0 - high_dbc / 2, abs=0.01)
+    assert found["oip3_dbm"] == pytest.approx(min(-17.0 - low_dbc / 2, -16.0 - high_dbc / 2), abs=0.01)
 
 
 def test_power_read_from_the_deck_output(tmp_path, capsys):

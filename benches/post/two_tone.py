@@ -1,11 +1,12 @@
-"""Input-referred third-order intercept of the receive chain from a two-tone transient.
+"""Third-order intercept of a chain or block from a two-tone transient.
 
 The file holds the open-circuit source voltage (src) and the output into 50 ohm (out) on
 uniform time points, first and last point included, over whole periods of both tones. The
 last point repeats the phase of the first and is dropped, so a rectangular window over the
 rest puts every tone and product on its own bin. For each side,
-IIP3 = Pin + (P_fundamental - P_IM3)/2 with Pin the available power of one tone, and the
-lower of the two sides is reported. Both tones and both products must stand 20 dB above
+IIP3 = Pin + (P_fundamental - P_IM3)/2 with Pin the available power of one tone, and
+OIP3 = P_fundamental + (P_fundamental - P_IM3)/2 with the tone next to that product. The
+lower of the two sides is reported for each. Both tones and both products must stand 20 dB above
 the floor, the median of the bins within 5 % of the tones outside their cluster of
 products. The stated input power must agree with the tones found in src, so a command
 line that does not match the deck is refused.
@@ -114,11 +115,16 @@ def figures(time, source, output, pin_dbm, low=10e9, high=10.01e9):
 
     iip3_low = pin_dbm + (power["f1"] - power["im3_low"]) / 2
     iip3_high = pin_dbm + (power["f2"] - power["im3_high"]) / 2
+    oip3_low = power["f1"] + (power["f1"] - power["im3_low"]) / 2
+    oip3_high = power["f2"] + (power["f2"] - power["im3_high"]) / 2
     fundamental = 10 * math.log10((10 ** (power["f1"] / 10) + 10 ** (power["f2"] / 10)) / 2)
     return {
         "iip3_dbm": min(iip3_low, iip3_high),
         "iip3_low_dbm": iip3_low,
         "iip3_high_dbm": iip3_high,
+        "oip3_dbm": min(oip3_low, oip3_high),
+        "oip3_low_dbm": oip3_low,
+        "oip3_high_dbm": oip3_high,
         "gain_db": fundamental - pin_dbm,
         "pout_fund_dbm": fundamental,
         "pout_im3_low_dbm": power["im3_low"],
