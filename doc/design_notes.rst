@@ -427,3 +427,28 @@ The first spread of the LNA's emitter landings also widened their Metal2 over th
 collector straps, which cost 0.12 dB of capacitance-only S21 at tt (14.337 to 14.220 dB,
 sp, extracted). Metal2 now stays on the emitter and only Metal3 and Metal4 spread, which
 costs 0.04 dB.
+
+Gain stage's intercept at the cold corners
+------------------------------------------
+
+The architecture's revision asks at least -8 dBm of the gain stage's own intercept, referred
+to the antenna. A two-tone transient of the chain (iip3 bench, -40 dBm a tone, blocks
+extracted, on 73bebd3) reads -12.6 dBm at fast_cold, -11.9 dBm at slow_cold and -10.3 dBm at
+tt, with the 9.99 GHz product the worse side at each. The gain stage alone, fed like the LNA
+output (gain_stage_twotone, -30 dBm a tone, extracted, same commit), reads an OIP3 into 50 ohm
+of 4.41, 2.55 and 4.98 dBm at a gain of 6.34, 5.47 and 6.01 dB at the same corners. At tt its
+products move 14.8 dB from -35 to -30 dBm and 14.6 dB from -30 to -25 dBm a tone.
+
+The stage's input-referred intercept hardly follows its loop gain. From 3.6 to 7.1 ohm of
+degeneration it moves by 0.7 dB at fast_cold while the gain moves by 2.1 dB, because the stage
+sits near the flat minimum of the junction's intercept against T, and the phase of T at
+10 GHz removes the rise towards T = 0.5. At a fixed gain only the stage's current raises the
+intercept, by about 1 dB for 27 % more current. Every trade of gain for intercept in front
+of the junction (a smaller input capacitor, a larger emitter area, more degeneration) raises
+the gain stage's share of the noise figure at slow_hot. Six attempts are recorded
+(doc/attempts/iip3_gain_1 to 6). The best, twice the emitter area with an undegenerated side
+device, 7.1 ohm of degeneration and a 340 ohm load, raised OIP3 by 3.0 dB at fast_cold and
+2.2 dB at slow_cold at about the same gain on the schematic, but raised the noise figure at
+slow_hot by 0.09 dB and S22 by 1.6 dB (extracted), and the chain's intercept by only 1.6 and
+1.3 dB. Nothing was changed. The 3 dB needs about twice the stage's current at the cold
+corners, which neither the 0.5 mW allowed at tt nor the 0.45 V of VCE at slow_cold leaves.
