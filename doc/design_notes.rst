@@ -241,6 +241,15 @@ gain stage from the schematic, and -11.0 against -12.0 dBm at slow_cold, with S2
 lower; 0.4 kohm read -9.0 dBm at tt. An ideal 20 GHz trap at the LNA's collector moved the
 transient by +0.9 dB and the model by +0.7 dB, with 1.4 dB less S21 in both.
 
+The model does not hold near a loop gain of one half. With the gain stage's degeneration cut
+from 5 to 1.9 ohm (doc/attempts/iip3_stretch_2.txt), it found the junction's cubic term
+nearly cancelled by its second-order products fed back and read about -9.5 dBm at
+fast_cold, while the transient read -14.5 dBm. Where the junction's own products cancel,
+what is left comes from parts that the model keeps linear: the cascode, whose share of the
+collector current is 0.76 at 10 GHz and moves with the current, and the junctions'
+capacitances. This was not modelled, so the model's intercept is trusted only where the
+junction's products dominate, as at the design's T of 0.84 to 0.98.
+
 Receive start inside TRANSMIT
 -----------------------------
 
