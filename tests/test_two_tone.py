@@ -181,3 +181,68 @@ def test_deck_output_without_the_power_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Note: Simulation executed from .control section\n")
     assert two_tone.main([str(path), "--deck-log", str(log)]) == 1
+
+
+def levels_of(tmp_path, capsys, output, pins=(-40.0, -35.0)):
+    """figures() of each level of one amplifier, through the script's own output."""
+    time = grid()
+    found = {}
+    for pin in pins:
+        src = source(time, pin)
+        path = write(tmp_path / f"twotone{pin:g}.txt", time, src, output(src))
+        assert two_tone.main([str(path), "--pin-dbm", str(pin)]) == 0
+        found[pin] = printed(capsys)
+    return found
+
+
+@pytest.mark.parametrize("order", [(-40.0, -35.0), (-35.0, -40.0)])
+def test_cubic_products_rise_three_times_as_fast(tmp_path, capsys, order):
+    a1, a3 = 2.2, -cubic(2.2, -10.0)
+    found = levels_of(tmp_path, capsys, lambda x: a1 * x + a3 * x ** 3)
+    slopes = two_tone.slopes(found[order[0]], found[order[1]])
+
+    # each fundamental compresses by 9/4 a3 A^3, so it rises a little less than 5 dB
+    amplitude = {pin: math.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10)) for pin in (-40.0, -35.0)}
+    tone_db = {pin: 20 * math.log10(a1 * value + 9 / 4 * a3 * value ** 3) for pin, value in amplitude.items()}
+    expected = 15.0 / (tone_db[-35.0] - tone_db[-40.0])
+    assert expected == pytest.approx(3.034, abs=0.001)
+    for name in ("im3_slope", "im3_slope_low", "im3_slope_high"):
+        assert slopes[name] == pytest.approx(expected, abs=0.003)
+
+
+def test_fifth_order_products_rise_five_times_as_fast(tmp_path, capsys):
+    a1, a5 = 2.2, -1e4
+    found = levels_of(tmp_path, capsys, lambda x: a1 * x + a5 * x ** 5)
+    assert two_tone.slopes(found[-40.0], found[-35.0])["im3_slope"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-30.0, -25.0), (-25.0, -30.0)])
+def test_each_side_has_its_own_slope(tmp_path, capsys, first, second):
+    # from -30 to -25 dBm the tones rise 5 dB, the lower product 15 dB and the upper 10 dB
+    time = grid()
+    found = {}
+    for pin, low_dbc, high_dbc in ((-30.0, -40.0, -40.0), (-25.0, -30.0, -35.0)):
+        path = write(tmp_path / f"twotone{pin:g}.txt", time, source(time, pin), sided(time, pin, low_dbc, high_dbc))
+        assert two_tone.main([str(path), "--pin-dbm", str(pin)]) == 0
+        found[pin] = printed(capsys)
+    slopes = two_tone.slopes(found[first], found[second])
+    assert slopes["im3_slope_low"] == pytest.approx(3.0, abs=0.01)
+    assert slopes["im3_slope_high"] == pytest.approx(2.0, abs=0.01)
+    mean_rise = 10 * math.log10((10 ** (-1.5 - 3.0) + 10 ** (-1.4 - 3.5)) / (10 ** (-2.0 - 4.0) + 10 ** (-1.9 - 4.0)))
+    mean_tones = 10 * math.log10((10 ** -1.2 + 10 ** -1.1) / (10 ** -1.7 + 10 ** -1.6))
+    assert slopes["im3_slope"] == pytest.approx(mean_rise / mean_tones, abs=0.01)
+
+
+def test_slope_between_equal_levels_fails(tmp_path, capsys):
+    a1, a3 = 2.2, -cubic(2.2, -10.0)
+    found = levels_of(tmp_path, capsys, lambda x: a1 * x + a3 * x ** 3, pins=(-35.0,))
+    with pytest.raises(two_tone.Refused, match="differ by"):
+        two_tone.slopes(found[-35.0], found[-35.0])
+
+
+def test_slope_without_a_figure_fails(tmp_path, capsys):
+    a1, a3 = 2.2, -cubic(2.2, -10.0)
+    found = levels_of(tmp_path, capsys, lambda x: a1 * x + a3 * x ** 3)
+    del found[-35.0]["pout_f1_dbm"]
+    with pytest.raises(KeyError):
+        two_tone.slopes(found[-40.0], found[-35.0])

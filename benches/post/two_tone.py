@@ -25,6 +25,7 @@ FLOOR_SPAN = 0.05
 FLOOR_GUARD = 20
 ABOVE_FLOOR_DB = 20.0
 SOURCE_SLACK_DB = 0.05
+MIN_LEVEL_STEP_DB = 1.0
 
 
 class Refused(ValueError):
@@ -121,10 +122,38 @@ def figures(time, source, output, pin_dbm, low=10e9, high=10.01e9):
         "iip3_high_dbm": iip3_high,
         "gain_db": fundamental - pin_dbm,
         "pout_fund_dbm": fundamental,
+        "pout_f1_dbm": power["f1"],
+        "pout_f2_dbm": power["f2"],
         "pout_im3_low_dbm": power["im3_low"],
         "pout_im3_high_dbm": power["im3_high"],
         "floor_dbm": floor,
     }
+
+
+def mean_dbm(*levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels) / len(levels))
+
+
+def slopes(first, second):
+    """dB of third-order product per dB of fundamental between two runs of figures(), for
+    the mean of both sides and for each side against its neighbouring tone."""
+    pairs = {
+        "im3_slope": (mean_dbm(first["pout_im3_low_dbm"], first["pout_im3_high_dbm"]),
+                      mean_dbm(second["pout_im3_low_dbm"], second["pout_im3_high_dbm"]),
+                      first["pout_fund_dbm"], second["pout_fund_dbm"]),
+        "im3_slope_low": (first["pout_im3_low_dbm"], second["pout_im3_low_dbm"],
+                          first["pout_f1_dbm"], second["pout_f1_dbm"]),
+        "im3_slope_high": (first["pout_im3_high_dbm"], second["pout_im3_high_dbm"],
+                           first["pout_f2_dbm"], second["pout_f2_dbm"]),
+    }
+    found = {}
+    for name, (product_first, product_second, tone_first, tone_second) in pairs.items():
+        step = tone_second - tone_first
+        if abs(step) < MIN_LEVEL_STEP_DB:
+            raise Refused(f"the fundamentals of the two levels differ by {step:.3f} dB, "
+                          f"under the {MIN_LEVEL_STEP_DB:g} dB that a slope needs")
+        found[name] = (product_second - product_first) / step
+    return found
 
 
 def stated_power(log):
