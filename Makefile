@@ -7,7 +7,7 @@ GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/supply_decap.gds build/gds/komet_rx
 # magic can't extract isolbox, so these cells are extracted by the project's own script
 EXTRACTED := build/extracted/trx_switch.spice build/extracted/gain_stage.spice build/extracted/komet_rx_core.spice
 
-.PHONY: all test pytest signoff wake-from-transmit crossings iip3 returns model-plots wake-plot clean
+.PHONY: all test pytest signoff wake-from-transmit crossings iip3 linearity linearity-runs returns model-plots wake-plot clean
 
 all: build/cosim/komet_rx_seq build/seq/komet_rx_seq.sp $(GDS) $(EXTRACTED)
 
@@ -59,6 +59,30 @@ returns: all
 # two-tone transient of the transistor chain at tt, outside CI, recorded in doc/datasheet.rst
 iip3: all
 	signoff sim signoff/komet_rx.toml iip3 --corner tt --samples 0 --out build/iip3
+
+# two-tone intercept at -40 and -35 dBm a tone and input 1 dB compression at every corner,
+# outside CI, gathered into doc/linearity_table.rst; MODEL_DIR names model bench runs
+# (make model-plots) for the table's model column. The sub-make holds it to two runs at once.
+LINEARITY_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+LINEARITY_DIR ?= build/linearity
+MODEL_DIR ?=
+LINEARITY_INPUTS := circuits/*.sp $(GDS) $(EXTRACTED) signoff/komet_rx.toml benches/model/run_model.py
+TWO_TONE_DONE := $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/two_tone.done)
+COMPRESSION_DONE := $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/compression.done)
+
+linearity: all
+	$(MAKE) -j2 linearity-runs
+	python3 doc/linearity_table.py $(LINEARITY_DIR) doc/linearity_table.rst $(if $(MODEL_DIR),--model $(MODEL_DIR))
+
+linearity-runs: $(TWO_TONE_DONE) $(COMPRESSION_DONE)
+
+$(LINEARITY_DIR)/%/two_tone.done: $(LINEARITY_INPUTS) benches/iip3.sp benches/two_tone/run_levels.py benches/post/two_tone.py
+	signoff sim signoff/komet_rx.toml iip3_levels --corner $* --samples 0 --out $(@D)/two_tone
+	touch $@
+
+$(LINEARITY_DIR)/%/compression.done: $(LINEARITY_INPUTS) benches/compression.sp benches/post/compression.py
+	signoff sim signoff/komet_rx.toml compression --corner $* --samples 0 --out $(@D)/compression
+	touch $@
 
 # each block's short bench at the crossings of process, supply, temperature and passives,
 # recorded in doc/crossings.rst; make signoff runs the same configuration
