@@ -61,28 +61,33 @@ iip3: all
 	signoff sim signoff/komet_rx.toml iip3 --corner tt --samples 0 --out build/iip3
 
 # two-tone intercept at -40 and -35 dBm a tone and input 1 dB compression at every corner,
-# outside CI, gathered into doc/linearity_table.rst; MODEL_DIR names model bench runs
-# (make model-plots) for the table's model column. The sub-make holds it to two runs at once.
+# outside CI, gathered into doc/linearity_table.rst. MODEL_DIR and MODEL_COMMIT name model
+# bench runs (make model-plots) for the table's model column. The sub-make holds it to two
+# runs at once, and each stamp keeps the commit that its run started on.
 LINEARITY_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 LINEARITY_DIR ?= build/linearity
 MODEL_DIR ?=
+MODEL_COMMIT ?=
 LINEARITY_INPUTS := circuits/*.sp $(GDS) $(EXTRACTED) signoff/komet_rx.toml benches/model/run_model.py
-TWO_TONE_DONE := $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/two_tone.done)
-COMPRESSION_DONE := $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/compression.done)
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- circuits layout benches signoff model)" || echo +changes)
 
 linearity: all
 	$(MAKE) -j2 linearity-runs
-	python3 doc/linearity_table.py $(LINEARITY_DIR) doc/linearity_table.rst $(if $(MODEL_DIR),--model $(MODEL_DIR))
+	python3 doc/linearity_table.py $(LINEARITY_DIR) doc/linearity_table.rst $(if $(MODEL_DIR),--model $(MODEL_DIR) --model-commit $(MODEL_COMMIT))
 
-linearity-runs: $(TWO_TONE_DONE) $(COMPRESSION_DONE)
+linearity-runs: $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/two_tone.done) $(LINEARITY_CORNERS:%=$(LINEARITY_DIR)/%/compression.done)
 
 $(LINEARITY_DIR)/%/two_tone.done: $(LINEARITY_INPUTS) benches/iip3.sp benches/two_tone/run_levels.py benches/post/two_tone.py
+	mkdir -p $(@D)
+	echo "$(RUN_COMMIT)" > $@.started
 	signoff sim signoff/komet_rx.toml iip3_levels --corner $* --samples 0 --out $(@D)/two_tone
-	touch $@
+	mv $@.started $@
 
-$(LINEARITY_DIR)/%/compression.done: $(LINEARITY_INPUTS) benches/compression.sp benches/post/compression.py
+$(LINEARITY_DIR)/%/compression.done: $(LINEARITY_INPUTS) benches/compression.sp benches/post/compression.py benches/post/two_tone.py
+	mkdir -p $(@D)
+	echo "$(RUN_COMMIT)" > $@.started
 	signoff sim signoff/komet_rx.toml compression --corner $* --samples 0 --out $(@D)/compression
-	touch $@
+	mv $@.started $@
 
 # each block's short bench at the crossings of process, supply, temperature and passives,
 # recorded in doc/crossings.rst; make signoff runs the same configuration

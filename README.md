@@ -111,7 +111,9 @@ KLayout and OpenROAD. FLOW_HOME must name OpenROAD-flow-scripts' flow folder (de
 (default /opt/pdk). .ci/run installs the Python packages and calls `make test`.
 
 Longer runs are make targets outside CI, with their results in doc/: `make iip3` (the
-two-tone transient at tt), `make returns` (sp, noise and iso at tt and slow_hot with
+two-tone transient at tt), `make linearity` (the two-tone intercept at -40 and -35 dBm a
+tone and the input 1 dB compression point at every corner, two runs at once, gathered into
+doc/linearity_table.rst), `make returns` (sp, noise and iso at tt and slow_hot with
 each drawn return's estimated R and L put into the extracted blocks), `make model-plots`
 and `make wake-plot` (the datasheet's curves), `make doc/seq_routed.png`,
 `make wake-from-transmit` and `make crossings`.
@@ -125,11 +127,11 @@ everything that failed is on the pending list.
 |---|---|
 | circuits/ | one SPICE subcircuit a file: trx_switch, lna, gain_stage, bias_gm, fastcharge, supply_decap, coil, the drawn core komet_rx_core and the analog top komet_rx |
 | rtl/ | the sequencer, komet_rx_seq.sv |
-| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), the two-tone deck iip3, block decks in blocks/, the model bench in model/, the returns bench in returns/, the sequencer's testbench and reset test in seq/, post scripts in post/ |
+| benches/ | sign-off decks (sp, noise, iso, wake, sleep, startup, loop, core_sp), the two-tone deck iip3 and its run at two levels in two_tone/, the compression deck, block decks in blocks/, the model bench in model/, the returns bench in returns/, the sequencer's testbench and reset test in seq/, post scripts in post/ |
 | model/ | the receive chain as equations, with its parameters from the block runs |
 | layout/ | gdstk drawings of trx_switch, lna, gain_stage, supply_decap and komet_rx_core, the PCell generator, the extraction of isolbox cells and the estimator of the RF paths' resistance and inductance (returns.py) |
 | flow/ | synthesis of the sequencer for the power-down bench, and the kit's stock OpenROAD flow on it (run_flow.sh) |
 | scripts/ | conversion of the synthesised sequencer to a SPICE netlist of kit cells |
 | signoff/ | the configurations (komet_rx, the drawn core komet_rx_core, the crossings), the locked limits and the pending list |
 | tests/ | pytest for the measurements and the model, with cases/ and faults/ |
-| doc/ | datasheet, design review table, design notes, crossings with the recorded attempts, the drawn core, and the generators of the pictures |
+| doc/ | datasheet, design review table, design notes, crossings with the recorded attempts, the drawn core, the generated linearity table, and the generators of the pictures and of that table |
