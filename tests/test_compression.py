@@ -165,6 +165,15 @@ def test_unsettled_level_fails(tmp_path, capsys):
     assert "has not settled" in capsys.readouterr().err
 
 
+def test_unsettled_level_above_the_point_is_not_judged(tmp_path, capsys):
+    a1, a3 = 2.2, cubic(2.2, -4.0)
+    creep = lambda t, x: 10 ** (0.03 / 20 * (t - START) / SPAN) if np.max(np.abs(x)) > 0.2 else 1.0
+    assert compression.main(sweep(tmp_path, lambda x, t: a1 * creep(t, x) * x - a3 * x ** 3)) == 0
+    found = printed(capsys)
+    assert found["ip1db_dbm"] == pytest.approx(-4.0 + 10 * math.log10(1 - 10 ** -0.05), abs=0.02)
+    assert found["drift_max_db"] < 1e-6
+
+
 def test_two_files_of_one_level_fail(tmp_path, capsys):
     a1, a3 = 2.2, cubic(2.2, -4.0)
     paths = sweep(tmp_path, lambda x, t: a1 * x - a3 * x ** 3)

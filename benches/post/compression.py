@@ -7,9 +7,10 @@ intercept. The tone's amplitude at the source gives the available power at the a
 and the output's gives the power into the load, so the gain is the transducer gain. The
 small-signal gain is the mean of the lowest levels, which must agree within FLAT_DB. The
 compression point is where the gain first falls 1 dB below it, interpolated linearly in
-dB between the two levels on either side, which must lie within MAX_STEP_DB. A level whose
-gain moves by more than SETTLED_DB between the two halves of its window has not settled
-and is refused.
+dB between the two levels on either side, which must lie within MAX_STEP_DB. The gain of
+every level up to the one above the point must agree within SETTLED_DB between the two
+halves of its window, or the level has not settled and the sweep is refused. Levels
+further up are read but not judged.
 """
 
 import argparse
@@ -43,7 +44,7 @@ def powers(time, source, output, tone):
 
 
 def level(time, source, output, tone=TONE):
-    """(available input power, output power, gain drift from the first half of the window
+    """(available input power, output power, gain change from the first half of the window
     to the second) of one level."""
     available, delivered = powers(time, source, output, tone)
     middle = (len(time) - 1) // 2
@@ -52,11 +53,7 @@ def level(time, source, output, tone=TONE):
         second = powers(time[middle:], source[middle:], output[middle:], tone)
     except Refused as error:
         raise Refused(f"half of the window: {error}") from None
-    drift = (second[1] - second[0]) - (first[1] - first[0])
-    if abs(drift) > SETTLED_DB:
-        raise Refused(f"at {available:.2f} dBm the gain moves {drift:+.3f} dB between the halves of the window, "
-                      f"more than {SETTLED_DB:g} dB, so the level has not settled")
-    return available, delivered, drift
+    return available, delivered, (second[1] - second[0]) - (first[1] - first[0])
 
 
 def figures(levels):
@@ -64,8 +61,8 @@ def figures(levels):
     levels = sorted(levels)
     if len(levels) < FLAT_POINTS + 2:
         raise Refused(f"{len(levels)} levels, too few for a small-signal gain and a compression point")
-    inputs = np.array([pair[0] for pair in levels])
-    gains = np.array([pair[1] - pair[0] for pair in levels])
+    inputs = np.array([entry[0] for entry in levels])
+    gains = np.array([entry[1] - entry[0] for entry in levels])
     close = np.flatnonzero(np.diff(inputs) < SAME_LEVEL_DB)
     if len(close):
         raise Refused(f"two levels at {inputs[close[0]]:.3f} dBm")
@@ -88,6 +85,11 @@ def figures(levels):
     if inputs[above] - inputs[below] > MAX_STEP_DB:
         raise Refused(f"the levels around the point, {inputs[below]:.2f} and {inputs[above]:.2f} dBm, "
                       f"are more than {MAX_STEP_DB:g} dB apart")
+    drifts = np.array([entry[2] for entry in levels[:above + 1]])
+    moving = np.flatnonzero(np.abs(drifts) > SETTLED_DB)
+    if len(moving):
+        raise Refused(f"at {inputs[moving[0]]:.2f} dBm the gain moves {drifts[moving[0]]:+.3f} dB between the halves "
+                      f"of the window, more than {SETTLED_DB:g} dB, so the level has not settled")
     share = (COMPRESSION_DB - compression[below]) / (compression[above] - compression[below])
     input_point = float(inputs[below] + share * (inputs[above] - inputs[below]))
     return {
@@ -97,7 +99,7 @@ def figures(levels):
         "expansion_db": float(max(0.0, -np.min(compression[:above]))),
         "pin_low_dbm": float(inputs[0]),
         "pin_high_dbm": float(inputs[-1]),
-        "drift_max_db": float(max(abs(pair[2]) for pair in levels)),
+        "drift_max_db": float(np.max(np.abs(drifts))),
         "levels": float(len(levels)),
     }
 
