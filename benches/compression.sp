@@ -37,16 +37,17 @@ xdut ant tx out bias_en pchg rx_on tx_on vdd 0 komet_rx
 set wr_singlescale
 set wr_vecnames
 
-* three levels for the small-signal gain, coarse steps to -22 dBm, then 0.5 dB steps
-* Each level settles for 20 ns before a window of 2 ns (20 periods). The rectified
-* current shifts the bias with a time constant near 4 ns: at -20 dBm and tt the gain
-* after 3 ns was still 0.45 dB short of its settled value, and after 20 ns within 0.01 dB.
+* three levels for the small-signal gain, coarse steps to -22 dBm, 0.5 dB steps to -12 dBm
+* Each level settles for 32 ns before a window of 2 ns (20 periods). The rectified
+* current shifts the bias with a time constant near 4 ns, and near the point the gain
+* curve is flat at slow_cold: there the gain after 20 ns was 0.025 dB short of its value
+* at 80 ns, enough to move the point by about 0.5 dB, and after 32 ns 0.0014 dB short.
 * The step is 2 ps, since at -16 dBm and tt the compression read 0.979 dB against
 * 0.982 dB with a 1 ps step, in half the time.
-foreach level -45 -44 -43 -40 -36 -32 -29 -27 -25 -24 -23 -22 -21.5 -21 -20.5 -20 -19.5 -19 -18.5 -18 -17.5 -17 -16.5 -16 -15.5 -15 -14.5 -14 -13.5 -13 -12.5 -12 -11.5 -11 -10.5 -10 -9.5 -9 -8.5 -8
+foreach level -45 -44 -43 -38 -33 -29 -26 -24 -23 -22 -21.5 -21 -20.5 -20 -19.5 -19 -18.5 -18 -17.5 -17 -16.5 -16 -15.5 -15 -14.5 -14 -13.5 -13 -12.5 -12 -11 -10 -9 -8
   alterparam pin_dbm = $level
   reset
-  tran 2p 22n 20n 2p
+  tran 2p 34n 32n 2p
   linearize src out
   wrdata compression_{$level}.txt src out
   destroy all

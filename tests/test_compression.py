@@ -70,8 +70,9 @@ def tanh_point(a1, limit):
 def test_deck_levels_meet_the_post_rules():
     assert len(DECK_LEVELS) == len(set(DECK_LEVELS))
     assert DECK_LEVELS == sorted(DECK_LEVELS)
-    assert max(np.diff(DECK_LEVELS[compression.FLAT_POINTS - 1:])) <= 4
-    assert max(np.diff([level for level in DECK_LEVELS if level >= -22])) <= 0.5
+    assert max(np.diff(DECK_LEVELS[compression.FLAT_POINTS - 1:])) <= 5
+    assert max(np.diff([level for level in DECK_LEVELS if -22 <= level <= -12])) <= 0.5
+    assert max(np.diff([level for level in DECK_LEVELS if level >= -22])) <= compression.MAX_STEP_DB
 
 
 # the cubic's fundamental vanishes at its intercept, so every sweep stays below it

@@ -30,7 +30,7 @@ FLAT_POINTS = 3
 FLAT_DB = 0.05
 MAX_STEP_DB = 1.0
 SAME_LEVEL_DB = 0.01
-SETTLED_DB = 0.01
+SETTLED_DB = 0.002
 Refused = two_tone.Refused
 
 
