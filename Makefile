@@ -95,9 +95,11 @@ crossings: all
 	signoff run signoff/komet_rx_crossings.toml | tee build/crossings.log
 
 # model curves over frequency and corner for the datasheet, committed
+# signoff sim exits 1 on a missed row too (model_iip3_gain at the cold corners), so a run
+# counts as done when it wrote its block runs, and the plot script refuses missing ones
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 model-plots: all
-	@for corner in $(MODEL_CORNERS); do signoff sim signoff/komet_rx.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
+	@for corner in $(MODEL_CORNERS); do signoff sim signoff/komet_rx.toml model --corner $$corner --samples 0 --out build/model/$$corner || test -s build/model/$$corner/spec/model/$$corner/measured.json || exit 1; done
 	python3 doc/plot_model.py build/model doc
 
 # wake-up transient at tt for the datasheet, committed

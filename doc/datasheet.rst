@@ -202,7 +202,12 @@ their reason. Sizes are drawn sizes.
      - 200 uA a unit of Nx
    * - Degeneration Re
      - 10 x rppd 4 x 0.5 um in parallel, 5 ohm
-     - gain a ratio of rppd (load against Re), loop gain near 0.8
+     - gain a ratio of rppd (load against Re), loop gain near 0.9 with the devices' own
+       emitter resistance
+   * - Base feed and reference base lead
+     - rppd 0.5 kohm, and 5.7 kohm (ten times plus 0.7 kohm)
+     - a low feed at the tones' difference keeps the second-order swing off the base;
+       the reference lead cancels the base current's drop
    * - Cascode and its reference
      - sg13_lv_nmos 400 um / 100 fingers and 40 um / 10 fingers, gate at vdd
      - 0.468 V of VCE at slow_cold (gain_stage_block, extracted, on c9e62f6); one
@@ -450,14 +455,27 @@ extracted blocks (make returns, doc/layout.rst), S21 at slow_hot reads 11.84 dB.
 The noise figure is a .noise analysis of the chain held in the receive state by static
 levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
 analysis, so the noise that the clocked logic couples into the chain is not simulated
-and the figure is an estimate in that respect. IIP3 comes from the model and is an
-estimate: -11.0 dBm at tt, -12.5 dBm at slow_cold, -8.7 dBm at slow_hot, -13.8 dBm at
-fast_cold and -9.9 dBm at fast_hot in the same run. Referred to the antenna, the gain
-stage's own intercept is -10.2, -11.6, -7.8, -13.1 and -9.3 dBm at those corners and the
-LNA's -3.1, -5.3, -1.6, -5.2 and -1.3 dBm, so the gain stage still sets it. The model
-adds the two stages' products in phase. A two-tone transient of the transistor chain at
-tt (make iip3) read -14.8 dBm against -17.6 dBm from the model on the circuits of f8ad09f,
-with the bare gain stage; it was not rerun on the present design.
+and the figure is an estimate in that respect. At slow_hot, the worst corner, the LNA's
+main devices give about 30 % of the noise added past the source, the gain stage 29 %,
+the switch 18 % and the base coil 11 %.
+
+.. include:: noise_slow_hot.rst
+
+IIP3 comes from the model and is an estimate. The table below puts it beside a two-tone
+transient of the transistor chain (10 and 10.01 GHz, blocks extracted, supply lead in
+place) at two tone levels 5 dB apart, whose third-order products follow the 3:1 slope,
+and beside the input 1 dB compression point of a single 10 GHz tone. The model reads
+0.0 to 1.0 dB under the transient at every corner, the most at slow_cold. Referred to
+the antenna, the gain stage's own intercept is -8.0, -9.6, -5.6, -10.9 and -6.8 dBm at
+tt, slow_cold, slow_hot, fast_cold and fast_hot, and the LNA's +3.2, +1.1, +3.4, +1.9 and
++5.0 dBm (model bench on 81962ad). The chain's intercept is 1.6 to 2.4 dB under the gain
+stage's own, because the second-order products of both stages at the tones' difference
+meet at the gain stage's base and are mixed back onto the tones there. The gain stage's
+current falls with temperature under the constant-gm bias, to 3.0 to 3.6 mA at -40 C,
+so the cold corners miss the stretch row. Input compression comes about 2.5 to 8 dB
+below the intercept, earlier at the hot corners, so it is not the cubic term alone.
+
+.. include:: linearity_table.rst
 
 Curves
 ------

@@ -407,9 +407,13 @@ a run is named.
      - The model adds the stages' third-order products in phase: -17.6 dBm at tt
        against -14.8 dBm from the two-tone transient.
      - medium
-     - Not built yet: the products added with their phases, and the comparison at every
-       corner.
-     - signoff/pending (iip3_stretch).
+     - The model solves the whole chain as one circuit at the tones, their difference and
+       their sum, so every junction's products reach the output with their phases, those
+       that cross between the stages included. The two-tone transient at every corner
+       (make linearity) stands beside it in the datasheet.
+     - The model reads 0.0 to 1.0 dB under the transient at every corner (datasheet,
+       linearity table); tests/test_model.py adds two stages' products that add or
+       cancel by their loop gain.
    * - P8
      - S21 from 10.91 dB (slow_hot) to 14.59 dB (fast_cold): 0.91 dB of margin at
        slow_hot, and the bare gain stage set IIP3.
@@ -467,5 +471,12 @@ a run is named.
      - The reduced intercept form 8VT^2(1+T)^3 is 3 dB pessimistic at T = 1 and 1.5 to
        1.8 dB optimistic at T = 4 to 5.
      - medium
-     - Not built yet: the loop's second-order products kept in the model.
-     - signoff/pending (iip3_stretch).
+     - Each junction's second-order products at the tones' difference and sum are fed back
+       through the circuit around it, with T complex, and the shunts at the difference take
+       their 10 MHz block figures. Near T = 1/2 the model's cancellation is deeper than the
+       transistors' (doc/attempts/iip3_stretch_2.txt), and the design stays at T of 0.84
+       to 0.98.
+     - tests/test_model.py: an ideal degenerated junction at T = 1 and T = 3 against
+       A^2 = 8VT^2(1+T)^4/|1-2T|. Own rows model_iip3_gain (unmet at the cold corners,
+       signoff/pending) and model_gain_emitter, which catches the planted degeneration
+       in rsil.
