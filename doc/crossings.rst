@@ -13,7 +13,7 @@ schematic, with every block simulated from its SPICE netlist, from
 
 which runs ``signoff run signoff/komet_rx_crossings.toml`` (signoff 1.6c, about a
 minute on 8 cores). The table is from that run inside .ci/run on a clean clone of commit
-7110ba3, the run named in the README.
+81962ad, the run named in the README.
 
 Corners
 -------
@@ -65,17 +65,17 @@ Results
      - Status
    * - Chain S11, 8 to 12 GHz
      - at most -7 dB
-     - -10.12 dB
+     - -10.08 dB
      - ff_hot_low
      - met
    * - Chain S21 at 10 GHz
      - at least 10 dB
-     - 14.09 dB
+     - 14.36 dB
      - ss_fast_passives
      - met
    * - Chain noise figure at 10 GHz
      - at most 6 dB
-     - 4.94 dB
+     - 4.38 dB
      - ss_fast_passives
      - met
    * - Receive arm loss at 10 GHz
@@ -90,27 +90,27 @@ Results
      - met
    * - LNA gain into the gain stage
      - at least 9 dB
-     - 9.27 dB
+     - 9.61 dB
      - ss_fast_passives
      - met
    * - LNA noise figure
      - at most 3 dB
-     - 2.85 dB
+     - 2.04 dB
      - ss_fast_passives
      - met
    * - LNA base time constant
      - at most 5 ns
-     - 4.23 ns
+     - 4.64 ns
      - ff_slow_passives
      - met
    * - Gain stage gain into 50 ohm
      - at least 4.5 dB
-     - 5.31 dB
+     - 5.32 dB
      - ss_fast_passives
      - met
    * - Gain stage noise figure
      - at most 6.5 dB
-     - 7.13 dB
+     - 7.68 dB
      - ss_fast_passives
      - missed
    * - Gain stage mu, 0.1 to 40 GHz
@@ -170,13 +170,15 @@ specification's limits at the same crossing.
 * The receive arm loses 1.48 dB at ss_fast_passives. About 0.4 dB of that is mismatch
   from the off capacitances at ant and rx, which a wider series arm does not remove
   (1.31 dB at 400 um), and a narrower receive shunt costs the isolation that the
-  extracted switch needs. The chain's S21 is 14.09 dB there.
-* The gain stage's noise figure is 7.13 dB at ss_fast_passives against 6.5 dB. The three
+  extracted switch needs. The chain's S21 is 14.36 dB there.
+* The gain stage's noise figure is 7.68 dB at ss_fast_passives against 6.5 dB. The three
   attempts were made on the bare 2 mA stage (7.04 dB as built then), and the degenerated
-  4 mA stage, whose gain of 5.31 dB now meets its own budget, is no quieter. The chain's
-  noise figure is 4.94 dB there against 6 dB.
+  4 mA stage, whose gain of 5.32 dB meets its own budget, is no quieter. Its base feed
+  went from 2 to 0.5 kohm for the intercept, which took it from 7.13 dB. The chain's
+  noise figure is 4.38 dB there against 6 dB.
 * The LNA replica node settles in 3.74 ns at ss_cold_low against 3 ns. Each base holds
   about 1.3 pC at -40 C, so 3 ns needs 0.45 mA a base, and a fast-feed mirror that large
   loads the bias gate line until the mirrors miss their own 5 ns, whatever the kick.
-  Both steps lie inside the precharge window of about 20 ns, and the wake bench at
-  slow_cold (the same process, supply and temperature) wakes in 20.66 ns.
+  Both steps lie inside the precharge window of about 20 ns, and the wake bench wakes
+  within 21.6 ns at every sign-off corner, slow_cold (the same process, supply and
+  temperature) included.

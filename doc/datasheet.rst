@@ -261,8 +261,9 @@ as netlists. "Model" means the Python model (model/komet_rx_model.py) with its p
 from block runs at the same corner, themselves on the extracted blocks.
 
 The figures are from the whole sign-off run inside .ci/run on a clean clone of commit
-7110ba3 (signoff 1.6c, 32 min 35 s on 8 cores), whose verdict on signoff/komet_rx.toml
-was SIGNOFF PASS with its five planted faults caught. Every RF bench feeds vdd through
+81962ad (signoff 1.6c, 37 min 6 s on 8 cores), whose verdict on signoff/komet_rx.toml
+was SIGNOFF OPEN with its six planted faults caught and one own row, the gain stage's
+intercept, open as out of reach after recorded attempts. Every RF bench feeds vdd through
 1 nH and 0.5 ohm. The last two rows are from signoff/komet_rx_core.toml in the same run,
 on the extracted core alone. Rows marked "own row" are the project's own, beside the
 specification's. signoff labels the rows "on the schematic" because the bias, fast-charge
@@ -281,79 +282,79 @@ extracted in every bench that holds them.
      - Source
    * - S11, worst from 8 to 12 GHz
      - at most -7 dB
-     - -8.1613 dB
-     - fast_hot
-     - 1.16 dB
+     - -8.2537 dB
+     - fast_cold
+     - 1.25 dB
      - extracted
    * - S21 at 10 GHz, switch included
      - at least 10 dB
-     - 12.281 dB
+     - 12.552 dB
      - slow_hot
-     - 2.28 dB
+     - 2.55 dB
      - extracted
    * - S21 at 10 GHz over mismatch, gain untrimmed
      - at least 10 dB
-     - 13.354 dB
+     - 13.595 dB
      - tt sample 7
-     - 3.35 dB
+     - 3.60 dB
      - extracted
    * - Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz
      - at least 1
-     - 1.0349
+     - 1.0347
      - slow_cold
-     - 0.0349
+     - 0.0347
      - extracted
    * - Noise figure at 10 GHz, switch and coil losses included, from .noise
      - at most 6 dB
-     - 5.3662 dB
+     - 4.9428 dB
      - slow_hot
-     - 0.634 dB
+     - 1.06 dB
      - extracted, .noise
    * - Noise figure at 10 GHz, stretch
      - at most 5 dB
-     - 5.3662 dB
+     - 4.9428 dB
      - slow_hot
-     - missed by 0.366 dB
+     - 0.057 dB
      - extracted, .noise
    * - Transmit state, isolation from the transmit port to the LNA input at 10 GHz
      - at least 20 dB
-     - 24.318 dB
+     - 23.455 dB
      - slow_hot
-     - 4.32 dB
+     - 3.46 dB
      - extracted
    * - Wake request to S21 within 1 dB of final, transient with a 10 GHz tone
      - at most 40 ns
-     - 20.969 ns
-     - fast_cold
-     - 19.0 ns
+     - 21.613 ns
+     - fast_hot
+     - 18.4 ns
      - extracted, RTL in d_cosim
    * - Wake-up time over mismatch of the precharge replicas
      - at most 40 ns
-     - 21.21 ns
-     - tt sample 5
-     - 18.8 ns
+     - 21.567 ns
+     - tt sample 3
+     - 18.4 ns
      - extracted, RTL in d_cosim
    * - Whole macro after wake-up, transient S21 at 10 GHz, typical corner
      - at least 10 dB
-     - 14.246 dB
+     - 14.481 dB
      - tt
-     - 4.25 dB
+     - 4.48 dB
      - extracted, RTL in d_cosim
    * - Whole macro after wake-up, transient S21 at 10 GHz
      - at least 10 dB
-     - 12.228 dB
+     - 12.497 dB
      - slow_hot
-     - 2.23 dB
+     - 2.50 dB
      - extracted, RTL in d_cosim
    * - Active power, both supplies
      - at most 16 mW
-     - 11.234 mW
+     - 11.247 mW
      - tt
-     - 4.77 mW
+     - 4.75 mW
      - extracted, RTL in d_cosim
    * - Power-down supply current at 85 C, both supplies
      - at most 10 uA
-     - 3.0677 uA
+     - 3.0671 uA
      - fast_cold temp=85
      - 6.93 uA
      - extracted, synthesised sequencer
@@ -365,15 +366,15 @@ extracted in every bench that holds them.
      - schematic (bias_gm)
    * - Model S21 at 10 GHz against the transistors, magnitude of the difference
      - at most 1 dB
-     - 0.5124 dB
+     - 0.2704 dB
      - slow_hot
-     - 0.488 dB
+     - 0.730 dB
      - model against extracted
    * - IIP3 at 10 GHz from the model, stretch
      - at least -10 dBm
-     - -13.771 dBm
+     - -12.256 dBm
      - fast_cold
-     - missed by 3.77 dB
+     - missed by 2.26 dB
      - model
    * - Self-checking sequencer bench, failed checks
      - at most 0
@@ -419,38 +420,51 @@ extracted in every bench that holds them.
      - schematic (bias_gm)
    * - S21 at 10 GHz, a decibel above the specification's limit (own row)
      - at least 11 dB
-     - 12.281 dB
+     - 12.552 dB
      - slow_hot
-     - 1.28 dB
+     - 1.55 dB
      - extracted
    * - S21 at 10 GHz from the model, built from the block runs (own row)
      - at least 10 dB
-     - 12.793 dB
+     - 12.822 dB
      - slow_hot
-     - 2.79 dB
+     - 2.82 dB
+     - model
+   * - The gain stage's own IIP3 at 10 GHz from the model, referred to the antenna (own row)
+     - at least -8 dBm
+     - -10.885 dBm
+     - fast_cold
+     - missed by 2.89 dB, out of reach
+     - model
+   * - Emitter resistance under the gain stage's junction from the model's block runs (own row)
+     - at least 5 ohm
+     - 5.6559 ohm
+     - fast_hot
+     - 0.656 ohm
      - model
    * - S21 at 10 GHz through the extracted core, switch included
      - at least 10 dB
-     - 12.309 dB
+     - 12.589 dB
      - slow_hot
-     - 2.31 dB
+     - 2.59 dB
      - extracted core
    * - Area of the drawn core
      - no limit
-     - 68416 um2
+     - 69710 um2
      - bounding box
      - 
      - layout
 
-The wake-up time per corner is 20.56 ns at tt, 20.66 ns at slow_cold, 20.62 ns at
-slow_hot, 20.97 ns at fast_cold and 20.61 ns at fast_hot. S21 at 10 GHz is 14.30, 13.12,
-12.28, 15.75 and 15.47 dB at the same corners, and the noise figure 4.21, 3.83, 5.37, 3.20
-and 4.51 dB. S22 from 8 to 12 GHz is -4.0 to -5.0 dB, worse than the -9 dB of the bare
+The wake-up time per corner is 20.40 ns at tt, 20.49 ns at slow_cold, 20.53 ns at
+slow_hot, 21.61 ns at fast_cold and 21.61 ns at fast_hot. S21 at 10 GHz is 14.53, 13.34,
+12.55, 16.03 and 15.78 dB at the same corners, and the noise figure 3.76, 3.46, 4.94, 2.73
+and 3.96 dB. S22 from 8 to 12 GHz is -4.0 to -4.9 dB, worse than the -9 dB of the bare
 2 mA gain stage, because the wider cascode's drain loads the output (doc/design_notes.rst).
-The model agrees with the transistors' S21 at 10 GHz within 0.40 dB at tt, 0.42 dB at
-slow_cold, 0.51 dB at slow_hot, 0.31 dB at fast_cold and 0.37 dB at fast_hot, from the
-same run. With each drawn return's estimated resistance and inductance put into the
-extracted blocks (make returns, doc/layout.rst), S21 at slow_hot reads 11.84 dB.
+The model agrees with the transistors' S21 at 10 GHz within 0.25 dB at tt, 0.21 dB at
+slow_cold, 0.27 dB at slow_hot, 0.24 dB at fast_cold and 0.23 dB at fast_hot (model bench
+on 81962ad). With each drawn return's estimated resistance and inductance put into the
+extracted blocks (make returns, doc/layout.rst, on fa14888 and not rerun since), S21 at
+slow_hot read 11.84 dB.
 
 The noise figure is a .noise analysis of the chain held in the receive state by static
 levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
@@ -482,7 +496,7 @@ Curves
 
 The curves are drawn by doc/plot_model.py and doc/plot_wake.py from the model bench at
 each corner (make model-plots) and the wake bench at tt (make wake-plot), both run on
-commit fa14888 with the blocks extracted and the supply lead in place. S21 and S11 over frequency, from the
+commit 81962ad with the blocks extracted and the supply lead in place. S21 and S11 over frequency, from the
 model at each corner (lines) and from the transistor chain's S-parameter run that the
 model bench makes at the same corner (dots), with the three blocks extracted:
 

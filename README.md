@@ -28,12 +28,15 @@ rppd load to 5 ohm of rppd emitter degeneration. Every RF bench feeds vdd throug
 
 The table follows the datasheet (doc/datasheet.rst), which gives the macro's pins,
 modes, timing and curves. It is from the whole sign-off run inside .ci/run on a clean
-clone of commit 7110ba3, with signoff 1.6c and an empty HOME. .ci/run took 32 min 35 s on
-8 cores and exited 0. signoff/komet_rx.toml ended SIGNOFF PASS, with its five planted
-faults caught (the emitter-ratio slip in bias_gm, the LNA's Rf drawn at a tenth, the top
-netlist's emitter coil given the base coil's value, every switch device's stripes doubled
-on Metal3 to Metal5, and precharge released one cycle early). signoff/komet_rx_core.toml
-and signoff/komet_rx_crossings.toml ended SIGNOFF OPEN, with every open item on the
+clone of commit 81962ad, with signoff 1.6c and an empty HOME. .ci/run took 37 min 6 s on
+8 cores and exited 0. signoff/komet_rx.toml ended SIGNOFF OPEN, with its six planted
+faults caught (the emitter-ratio slip in bias_gm, the LNA's mirror reference drawn with the
+main devices' Nx, the top netlist's emitter coil given the base coil's value, the gain
+stage's degeneration drawn in rsil, every switch device's stripes doubled on Metal3 to
+Metal5, and precharge released one cycle early); its one open item is the own row on the
+gain stage's intercept, which stands as out of reach after recorded attempts.
+signoff/komet_rx_core.toml and signoff/komet_rx_crossings.toml ended SIGNOFF OPEN, with
+every open item on the
 pending list. "Extracted" means the switch, LNA and gain stage are simulated from their
 drawn layouts (layout/), with the bias, fast-charge path, decoupling bank and coils as
 netlists, and vdd fed through 1 nH and 0.5 ohm. "Model" means the Python model built from
@@ -42,22 +45,22 @@ configuration.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| S11, worst from 8 to 12 GHz | at most -7 dB | -8.1613 dB | fast_hot | 1.16 dB | extracted |
-| S21 at 10 GHz, switch included | at least 10 dB | 12.281 dB | slow_hot | 2.28 dB | extracted |
-| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 dB | 13.354 dB | tt sample 7 | 3.35 dB | extracted |
-| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0349 | slow_cold | 0.0349 | extracted |
-| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 dB | 5.3662 dB | slow_hot | 0.634 dB | extracted, .noise |
-| Noise figure at 10 GHz, stretch | at most 5 dB | 5.3662 dB | slow_hot | missed by 0.366 dB | extracted, .noise |
-| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 dB | 24.318 dB | slow_hot | 4.32 dB | extracted |
-| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 ns | 20.969 ns | fast_cold | 19.0 ns | extracted, RTL in d_cosim |
-| Wake-up time over mismatch of the precharge replicas | at most 40 ns | 21.21 ns | tt sample 5 | 18.8 ns | extracted, RTL in d_cosim |
-| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 dB | 14.246 dB | tt | 4.25 dB | extracted, RTL in d_cosim |
-| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 dB | 12.228 dB | slow_hot | 2.23 dB | extracted, RTL in d_cosim |
-| Active power, both supplies | at most 16 mW | 11.234 mW | tt | 4.77 mW | extracted, RTL in d_cosim |
-| Power-down supply current at 85 C, both supplies | at most 10 uA | 3.0677 uA | fast_cold temp=85 | 6.93 uA | extracted, synthesised sequencer |
+| S11, worst from 8 to 12 GHz | at most -7 dB | -8.2537 dB | fast_cold | 1.25 dB | extracted |
+| S21 at 10 GHz, switch included | at least 10 dB | 12.552 dB | slow_hot | 2.55 dB | extracted |
+| S21 at 10 GHz over mismatch, gain untrimmed | at least 10 dB | 13.595 dB | tt sample 7 | 3.60 dB | extracted |
+| Edwards-Sinsky mu of the receive chain, least from 0.1 to 40 GHz | at least 1 | 1.0347 | slow_cold | 0.0347 | extracted |
+| Noise figure at 10 GHz, switch and coil losses included, from .noise | at most 6 dB | 4.9428 dB | slow_hot | 1.06 dB | extracted, .noise |
+| Noise figure at 10 GHz, stretch | at most 5 dB | 4.9428 dB | slow_hot | 0.057 dB | extracted, .noise |
+| Transmit state, isolation from the transmit port to the LNA input at 10 GHz | at least 20 dB | 23.455 dB | slow_hot | 3.46 dB | extracted |
+| Wake request to S21 within 1 dB of final, transient with a 10 GHz tone | at most 40 ns | 21.613 ns | fast_hot | 18.4 ns | extracted, RTL in d_cosim |
+| Wake-up time over mismatch of the precharge replicas | at most 40 ns | 21.567 ns | tt sample 3 | 18.4 ns | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz, typical corner | at least 10 dB | 14.481 dB | tt | 4.48 dB | extracted, RTL in d_cosim |
+| Whole macro after wake-up, transient S21 at 10 GHz | at least 10 dB | 12.497 dB | slow_hot | 2.50 dB | extracted, RTL in d_cosim |
+| Active power, both supplies | at most 16 mW | 11.247 mW | tt | 4.75 mW | extracted, RTL in d_cosim |
+| Power-down supply current at 85 C, both supplies | at most 10 uA | 3.0671 uA | fast_cold temp=85 | 6.93 uA | extracted, synthesised sequencer |
 | Constant-gm reference current after a start from zero | at least 5 uA | 77.432 uA | slow_cold temp=-40 | 72.4 uA | schematic (bias_gm) |
-| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 dB | 0.5124 dB | slow_hot | 0.488 dB | model against extracted |
-| IIP3 at 10 GHz from the model, stretch | at least -10 dBm | -13.771 dBm | fast_cold | missed by 3.77 dB | model |
+| Model S21 at 10 GHz against the transistors, magnitude of the difference | at most 1 dB | 0.2704 dB | slow_hot | 0.730 dB | model against extracted |
+| IIP3 at 10 GHz from the model, stretch | at least -10 dBm | -12.256 dBm | fast_cold | missed by 2.26 dB | model |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 | one run | 0 | RTL in Icarus |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | one run | 0 | RTL in Icarus |
 | Sequencer through the OpenROAD flow, routing violations | at most 0 | 0 | one run | 0 | routed sequencer |
@@ -65,15 +68,18 @@ configuration.
 | Sequencer worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1221 ns | fast_1p32V_m40C | 0.122 ns | routed sequencer |
 | Start-up device current after settling, as a share of iref (own row) | at most 1 % | 0.012256 % | fast_cold temp=85 | 0.988 % | schematic (bias_gm) |
 | Phase margin of the constant-gm loop, broken between sense and drive (own row) | at least 45 deg | 52.91 deg | fast_cold temp=-40 | 7.91 deg | schematic (bias_gm) |
-| S21 at 10 GHz, a decibel above the specification's limit (own row) | at least 11 dB | 12.281 dB | slow_hot | 1.28 dB | extracted |
-| S21 at 10 GHz from the model, built from the block runs (own row) | at least 10 dB | 12.793 dB | slow_hot | 2.79 dB | model |
-| S21 at 10 GHz through the extracted core, switch included | at least 10 dB | 12.309 dB | slow_hot | 2.31 dB | extracted core |
-| Area of the drawn core | no limit | 68416 um2 | bounding box |  | layout |
+| S21 at 10 GHz, a decibel above the specification's limit (own row) | at least 11 dB | 12.552 dB | slow_hot | 1.55 dB | extracted |
+| S21 at 10 GHz from the model, built from the block runs (own row) | at least 10 dB | 12.822 dB | slow_hot | 2.82 dB | model |
+| The gain stage's own IIP3 at 10 GHz from the model, referred to the antenna (own row) | at least -8 dBm | -10.885 dBm | fast_cold | missed by 2.89 dB, out of reach | model |
+| Emitter resistance under the gain stage's junction from the model's block runs (own row) | at least 5 ohm | 5.6559 ohm | fast_hot | 0.656 ohm | model |
+| S21 at 10 GHz through the extracted core, switch included | at least 10 dB | 12.589 dB | slow_hot | 2.59 dB | extracted core |
+| Area of the drawn core | no limit | 69710 um2 | bounding box |  | layout |
 
 The decoupling bank beside the core takes another 30922 um2. The capacitance-only
 extraction leaves out the resistance and inductance of the drawn returns. With each
-return's estimate from the drawing put in (make returns, doc/layout.rst), S21 at
-slow_hot reads 11.84 dB against 12.28 dB, so the own row's decibel of margin still holds
+return's estimate from the drawing put in (make returns, doc/layout.rst, on fa14888 and
+not rerun since the LNA's input and the gain stage's feed changed), S21 at slow_hot read
+11.84 dB against 12.28 dB, so the own row's decibel of margin still holds
 as drawn, but S21 and isolation move by more than the 0.3 dB aimed at, which stands on
 the pending list.
 
@@ -82,11 +88,13 @@ so that item and the dropped-strap layout fault, which LVS would catch, stand in
 signoff/pending with reasons starting "tool:", and the pex match of the project's own
 extraction stands in. The crossings of process, supply, temperature and passives are in
 doc/crossings.rst. Three block budgets there are missed and stand as out of reach after
-three recorded attempts each (doc/attempts/). The two stretch rows (noise figure 5.37 dB
-against 5 dB, IIP3 -13.8 dBm from the model against -10 dBm) are printed only. The
-pending list also holds the S21 window of 12 to 14 dB over the corners (12.28 to
-15.75 dB), the output match (S22 -4.0 to -5.0 dB) and the transmit path sized for the
-power amplifier, which is not built yet.
+three recorded attempts each (doc/attempts/). The two stretch rows are printed only: the
+noise figure meets 5 dB with 4.94 dB at slow_hot, and IIP3 from the model misses -10 dBm
+at the cold corners (-12.26 dBm at fast_cold, -11.59 dBm at slow_cold) after three
+recorded attempts. The model's intercept stands beside a two-tone transient at every
+corner in doc/linearity_table.rst. The pending list also holds the S21 window of 12 to
+14 dB over the corners (12.55 to 16.03 dB), the output match (S22 -4.0 to -5.0 dB) and
+the transmit path sized for the power amplifier, which is not built yet.
 
 ## Set-up
 
