@@ -250,6 +250,14 @@ collector current is 0.76 at 10 GHz and moves with the current, and the junction
 capacitances. This was not modelled, so the model's intercept is trusted only where the
 junction's products dominate, as at the design's T of 0.84 to 0.98.
 
+Model plots stopped by a missed row
+-----------------------------------
+
+make model-plots stopped after slow_cold on 81962ad, because signoff sim exits 1 when a
+row is missed, and the own row model_iip3_gain is missed at the cold corners. The loop now
+takes a run as done when it wrote its block runs (measured.json), and doc/plot_model.py
+refuses a corner without them.
+
 Receive start inside TRANSMIT
 -----------------------------
 
