@@ -2,8 +2,8 @@ receive chain two-tone intermodulation, 10 and 10.01 GHz
 .include ../circuits/komet_rx.sp
 
 * available power of each tone at the antenna
-* At -40 dBm a step of 5 dB moves the third-order products by 14.8 dB, close to the 3:1
-* of a cubic, while at -35 dBm the intercept reads 0.3 dB higher.
+* At -40 dBm a step of 5 dB moves the third-order products by 14.7 dB at tt, close to the
+* 3:1 of a cubic, while at -35 dBm the intercept reads 0.1 dB higher (make linearity).
 .param pin_dbm=-40
 .param vtone={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 

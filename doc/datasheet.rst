@@ -479,15 +479,18 @@ IIP3 comes from the model and is an estimate. The table below puts it beside a t
 transient of the transistor chain (10 and 10.01 GHz, blocks extracted, supply lead in
 place) at two tone levels 5 dB apart, whose third-order products follow the 3:1 slope,
 and beside the input 1 dB compression point of a single 10 GHz tone. The model reads
-0.0 to 1.0 dB under the transient at every corner, the most at slow_cold. Referred to
+from 0.4 dB over to 1.0 dB under the transient at -40 dBm a tone, the most at slow_cold. Referred to
 the antenna, the gain stage's own intercept is -8.0, -9.6, -5.6, -10.9 and -6.8 dBm at
 tt, slow_cold, slow_hot, fast_cold and fast_hot, and the LNA's +3.2, +1.1, +3.4, +1.9 and
 +5.0 dBm (model bench on 81962ad). The chain's intercept is 1.6 to 2.4 dB under the gain
 stage's own, because the second-order products of both stages at the tones' difference
 meet at the gain stage's base and are mixed back onto the tones there. The gain stage's
 current falls with temperature under the constant-gm bias, to 3.0 to 3.6 mA at -40 C,
-so the cold corners miss the stretch row. Input compression comes about 2.5 to 8 dB
-below the intercept, earlier at the hot corners, so it is not the cubic term alone.
+so the cold corners miss the stretch row. Input compression comes 1.0 to 7.8 dB below
+the intercept, nearest at the cold corners and farthest at the hot ones, not the 9.6 dB
+of a plain cubic term, because the rectified current shifts the bias with a time
+constant of about 4 ns and flattens the gain curve; each compression level settles for
+32 ns before it is read.
 
 .. include:: linearity_table.rst
 

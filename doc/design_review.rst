@@ -411,7 +411,8 @@ a run is named.
        their sum, so every junction's products reach the output with their phases, those
        that cross between the stages included. The two-tone transient at every corner
        (make linearity) stands beside it in the datasheet.
-     - The model reads 0.0 to 1.0 dB under the transient at every corner (datasheet,
+     - The model reads within 1.0 dB of the transient at every corner, 0.4 dB over to
+       1.0 dB under on 81962ad (datasheet,
        linearity table); tests/test_model.py adds two stages' products that add or
        cancel by their loop gain.
    * - P8
