@@ -471,7 +471,8 @@ levels. The sequencer's clock runs in RECEIVE, and ngspice has no periodic noise
 analysis, so the noise that the clocked logic couples into the chain is not simulated
 and the figure is an estimate in that respect. At slow_hot, the worst corner, the LNA's
 main devices give about 30 % of the noise added past the source, the gain stage 29 %,
-the switch 18 % and the base coil 11 %.
+the switch 18 % and the base coil 11 % (the model bench's noise run of the extracted
+chain on 81962ad).
 
 .. include:: noise_slow_hot.rst
 

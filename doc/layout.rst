@@ -20,14 +20,14 @@ doc/plot_layout.py from that GDS.
      - 133.2 x 178.5 um
      - 23767 um2
    * - lna
-     - 139.5 x 41.5 um
-     - 5792 um2
+     - 145.5 x 41.5 um
+     - 6041 um2
    * - gain_stage
      - 136.7 x 45.5 um
      - 6222 um2
    * - komet_rx_core
-     - 317.2 x 215.7 um
-     - 68416 um2
+     - 323.2 x 215.7 um
+     - 69710 um2
    * - supply_decap
      - 225.4 x 137.2 um
      - 30922 um2
@@ -130,7 +130,9 @@ inductance is counted in an outside coil (the receive arm in the base coil, the 
 emitter route in the emitter coil) the coil is made smaller by it and only the
 resistance is held to the limit.
 
-The table is printed by ``python3 layout/returns.py`` on commit 83a8be2:
+The LNA's input (Cin, Cf and the base feed, d349c03) and the gain stage's base feed
+(38074dc) were redrawn since, with no RF path moved, and ``python3 layout/returns.py``
+prints the same table on ac8777c. The table is printed on commit 83a8be2:
 
 ::
 
