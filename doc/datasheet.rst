@@ -120,7 +120,11 @@ A change between RECEIVE and TRANSMIT passes one cycle with both series arms off
 change from TRANSMIT to RECEIVE passes through PRECHARGE. While both requests are high
 the sequencer holds TRANSMIT. tx_req from SLEEP never raises bias_en, pchg or rx_on.
 A request shorter than a clock cycle holds the clock gate open until the next rising
-edge, so it never makes a short clock pulse. Reset puts every output low at once.
+edge, so closing the gate never makes a short clock pulse. Opening it can: a request
+that arrives while the clock is low starts a low phase of the gated clock that ends at
+the next rising edge, however short. Static timing does not cover this case, because it
+takes the requests as arriving 0.5 to 1.0 ns after a rising clock edge. Reset puts every
+output low at once.
 
 Blocks
 ------

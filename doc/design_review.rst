@@ -481,3 +481,9 @@ a run is named.
        A^2 = 8VT^2(1+T)^4/|1-2T|. Own rows model_iip3_gain (unmet at the cold corners,
        signoff/pending) and model_gain_emitter, which catches the planted degeneration
        in rsil.
+   * - Q6
+     - The datasheet said the clock gate never makes a short clock pulse, but a request
+       while the clock is low starts a low pulse that the next rising edge ends.
+     - low
+     - Datasheet corrected.
+     - None; seq_bench checks high pulses only.
